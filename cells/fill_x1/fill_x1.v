@@ -1,0 +1,2 @@
+module fill_x1 ();
+endmodule

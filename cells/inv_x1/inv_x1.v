@@ -1,0 +1,3 @@
+module inv_x1 (input A, output Y);
+  assign Y = ~A;
+endmodule

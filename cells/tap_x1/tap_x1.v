@@ -1,0 +1,2 @@
+module tap_x1 ();
+endmodule

@@ -1,0 +1,2 @@
+class InputError(Exception):
+    """Bad or missing input; the command exits 2."""
