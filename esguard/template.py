@@ -21,6 +21,7 @@ SCHEMA = {
     "nwell": {"bottom": float, "top": float, "overhang": float},
     "psd": {"rail_half_height": float, "side_half_width": float, "p_inner": PAIR, "pmos": PAIR,
             "pmos_inset": float},
+    "tunnels": {"tracks": PAIR, "poly_width": float, "pad": float},
     "zones": {"nmos": PAIR, "pmos": PAIR, "side_clearance": float},
     "contacts": {"size": float, "rail_pitch": float, "inner_pad": PAIR, "inner_max_pitch": float},
     "devices": {"types": list, "length": float, "generator": str, "nmos_gate_contact": str,
@@ -48,14 +49,15 @@ def _check(value, kind, where):
 
 
 def _validate(data, schema, where):
+    at = f"{where}: " if where else ""
     if not isinstance(data, dict):
-        raise InputError(f"{where}: expected a mapping")
-    unknown = sorted(set(data) - set(schema))
+        raise InputError(f"{at}expected a mapping")
+    unknown = sorted(set(data) - set(schema), key=str)
     if unknown:
-        raise InputError(f"{where}: unknown key {unknown[0]!r}")
+        raise InputError(f"{at}unknown key {unknown[0]!r}")
     missing = sorted(set(schema) - set(data))
     if missing:
-        raise InputError(f"{where}: missing key {missing[0]!r}")
+        raise InputError(f"{at}missing key {missing[0]!r}")
     out = {}
     for key, kind in schema.items():
         here = f"{where}.{key}" if where else key
@@ -92,9 +94,14 @@ def load_template(path):
         raise InputError(f"{path}: template file not found")
     try:
         data = yaml.safe_load(path.read_text())
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a UTF-8 text file") from None
     except yaml.YAMLError as err:
         raise InputError(f"{path}: not valid YAML ({str(err).splitlines()[0]})") from None
-    data = _validate(data, SCHEMA, "")
+    try:
+        data = _validate(data, SCHEMA, "")
+    except InputError as err:
+        raise InputError(f"{path}: {err}") from None
     site = data["site"]
     if abs(site["tracks"] * site["track_pitch"] - site["height"]) > 1e-6:
         raise InputError(f"{path}: site height {site['height']} is not {site['tracks']} tracks "

@@ -3,18 +3,22 @@ RING = "column"
 CLASS = "CORE WELLTAP"
 DEVICES = []
 
-# contact rows up each tap column, between the rail contacts and the inner-stripe contacts
-P_ROWS = [0.40, 0.76, 1.12, 1.48]
-N_ROWS = [3.05, 3.41, 3.77, 4.13, 4.49]
+
+def contact_rows(low, high, pitch):
+    """Contact centres between two contacted rows, at most one pitch apart and at least one pitch from each."""
+    count = int((high - low) / pitch + 1e-9) - 1
+    step = (high - low) / (count + 1)
+    return [round((low + step * (index + 1)) / 0.01) * 0.01 for index in range(count)]
 
 
 def draw(c):
     rows = c.rows()
+    pitch = 0.36
     pad_w, pad_h = c.template["contacts"]["inner_pad"]
+    p_mid = sum(rows["p_inner"]) / 2
+    n_mid = sum(rows["n_inner"]) / 2
     for x in c.inner_contact_x():
-        for y in P_ROWS + N_ROWS:
+        for y in contact_rows(rows["vss"], p_mid, pitch) + contact_rows(n_mid, rows["vdd"], pitch):
             c.contact(x, y)
-        p_pad_top = (rows["p_inner"][0] + rows["p_inner"][1]) / 2 + pad_h / 2
-        n_pad_bottom = (rows["n_inner"][0] + rows["n_inner"][1]) / 2 - pad_h / 2
-        c.metal1(x - pad_w / 2, rows["vss"], x + pad_w / 2, p_pad_top)
-        c.metal1(x - pad_w / 2, n_pad_bottom, x + pad_w / 2, rows["vdd"])
+        c.metal1(x - pad_w / 2, rows["vss"], x + pad_w / 2, p_mid + pad_h / 2)
+        c.metal1(x - pad_w / 2, n_mid - pad_h / 2, x + pad_w / 2, rows["vdd"])

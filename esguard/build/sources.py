@@ -40,8 +40,15 @@ class CellSources:
     extra: dict = field(default_factory=dict)
 
 
+def read_text(path):
+    try:
+        return path.read_text()
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a UTF-8 text file") from None
+
+
 def read_cdl_ports(path, name):
-    text = path.read_text()
+    text = read_text(path)
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -108,7 +115,7 @@ def load_cell(folder, template):
     for kind, path in paths.items():
         if not path.is_file():
             raise InputError(f"{path}: missing cell source")
-    if not re.search(rf"\bmodule\s+{re.escape(name)}\b", paths["v"].read_text()):
+    if not re.search(rf"\bmodule\s+{re.escape(name)}\b", read_text(paths["v"])):
         raise InputError(f"{paths['v']}: no module {name}")
     ports, directions = read_cdl_ports(paths["cdl"], name)
     try:

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of esguard has had two design reviews. The design review of the first plan raised nine findings (R1
+to R9), each shown with a failing case, and the plan was fixed for each. The second review of the plan raised
+two cases, both against decks that are not built yet. The tables below give, for every finding, the test or
+run that is to catch it again, and whether that test exists now or which step of the plan's order of work
+(steps 1 to 11) brings it. Step 1, the present one, takes the template, ``inv_x1``, ``tap_x1``, ``fill_x1``
+and ``cel2_x1`` through layout and ``signoff run`` in CI.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 22 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R1
+     - pSD over the NMOS half turns every NMOS into a p+ device
+     - high
+     - pSD over the PMOS half and the p+ ring only, with pSD.i, pSD.j and pSD.d1 kept by the written edges of
+       the :doc:`template`
+     - LVS of ``inv_x1``, ``tap_x1`` and ``fill_x1`` in ``signoff run signoff/esguard.toml``, and a
+       hardened-deck case with pSD over an NFET
+     - LVS exists now (step 1). The hardened-deck case comes with step 6.
+   * - R2
+     - placement gaps of one or two sites break NW.b, pSD.b and Act.b, and no fill cell is in the first
+       release
+     - high
+     - ``fill_x1`` joins the first release as one merged stripe column, and the block runs
+       ``filler_placement`` below full density
+     - ``fill_x1`` as a first-release cell, rows with gaps of one and two sites through the kit DRC with and
+       without fill, and the ``routed`` check on ``rowtest``
+     - ``fill_x1`` exists now (step 1). The gap rows and the routed block come with step 4, and the gap rows
+       are not run yet.
+   * - R3
+     - the CI stages add up to the whole 60 minutes on two cores, with no set-up and no margin
+     - high
+     - one ngspice process per table, bisection inside the deck, 3 by 3 constraint tables, a run count per
+       cell, 10 minutes of margin, and ``make budget`` pinned to two cores
+     - the stage times that ``.ci/run`` prints on every run, and ``make budget``
+     - The stage times exist now (step 1). The budget figures are in :doc:`budget`.
+   * - R4
+     - with the keeper of LA removed, node A is on no loop, so ``static`` drops it and exits 0
+     - high
+     - every internal net that drives a gate is a candidate, the middle nodes of series stacks drop out, and a
+       sequential cell with no candidate exits 2
+     - the ``keeper_removed`` fault (exit 1, naming node and state), the clean cells (exit 0), and a
+       sequential CDL with no candidate (exit 2)
+     - step 8
+   * - R5
+     - ``signoff`` does not read a ``clocked_on_also`` group, so a Liberty without the falling-edge arcs still
+       passes, and a C-element written as a latch gives OpenSTA warning 1121
+     - medium
+     - statetables for the C-element and both DETFFs
+     - the ``falling_arc_dropped`` fault, which the liberty check must fail, and the liberty check on every
+       landing
+     - step 3
+   * - R6
+     - inner ring stripes tied only through the rail contacts fail LU.d and LU.d1 in cells as wide as the
+       DETFF
+     - medium
+     - both inner stripes contacted at the first and the last site and at most every 5 um between, on
+       positions kept free of crossing straps
+     - the contacted inner stripes drawn by the template, the kit DRC of ``cel2_x1`` in signoff's drc check,
+       and the kit DRC of ``detff_c_x1`` and ``dicelat_x1``
+     - The template's stripes and the DRC of ``cel2_x1`` exist now (step 1). The DETFF and the DICE latch
+       come with step 2.
+   * - R7
+     - ``signoff run --only drc`` judges the configured cells instead of the given GDS, and empties
+       ``build/signoff/esguard/``
+     - medium
+     - a configuration written from the GDS's top cells, ``--out build/esguard/drc``, exit 2 for a top cell
+       with no drc item, and an open item counted as a violation
+     - cases with a one-cell GDS, an extra cell, a block GDS and a pending miss, each leaving
+       ``build/signoff/`` untouched
+     - step 6
+   * - R8
+     - none of the planned faults trips ``drc --deck hardened``, so a deck that reads a wrong layer stays
+       green
+     - medium
+     - the ``nwell_edge_moved`` fault and a case just past each hardened limit on each side
+     - ``nwell_edge_moved`` in signoff's faults check, and the limit cases
+     - step 6
+   * - R9
+     - ``la_leg_long`` built with ``esguard build`` only leaves the old extracted netlist, so ``match``
+       misses it, and the leg capacitance has no second computation
+     - medium
+     - ``match`` runs ``signoff extract`` first, with one hand calculation of a known Metal1 wire and a case
+       with the long wire on the LB side
+     - ``la_leg_long`` built with ``esguard build`` only, the LB-side case, and the hand-calculation test
+     - step 9
+
+The ring strips of 8.16 um and 14.4 um that showed R6 are not kept as cases yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 17 23
+
+   * - case
+     - failing case
+     - fix
+     - test
+     - status
+   * - 1
+     - In a DICE latch holding 0101, the sensitive drains of the pair X1, X2 are the off PMOS of X1 and the
+       off NMOS of X2. ``pairs`` compares NMOS with NMOS and PMOS with PMOS only, so it never measures this
+       spacing, and the template can place the two drains 1.96 um apart in one column.
+     - ``pairs`` also measures the NMOS drains of each net against the PMOS drains of the other net, and
+       holds each mixed spacing to the pair's limit.
+     - a case where only the mixed spacing fails
+     - Not built yet (step 7). The rule is written into the description of the ``pairs`` deck, and the case
+       is on the pending list under ``brief:deck:pairs``.
+   * - 2
+     - A storage node on the output pin Q is a port, so it is never a candidate and any path to it counts as
+       a hold path. With its keeper removed, the node passes.
+     - ``static`` takes every output pin as a candidate too, and accepts only a path to a supply or to an
+       input pin as a hold path.
+     - the keeper removed from a storage node on Q
+     - Not built yet (step 8). The case is on the pending list under ``brief:deck:static``.
