@@ -92,6 +92,16 @@ class CellBuilder:
         limit = self.template["contacts"]["inner_max_pitch"]
         if last == first:
             return [pitch / 2]
+        chosen = self.sources.inner_sites
+        if chosen is not None:
+            chosen = sorted(set(chosen))
+            if chosen[0] != first or chosen[-1] != last:
+                raise InputError(f"{self.name}: INNER_CONTACT_SITES must hold the first and last site")
+            gaps = [(b - a) * pitch for a, b in zip(chosen, chosen[1:])]
+            if max(gaps) > limit + 1e-9:
+                raise InputError(f"{self.name}: inner-stripe contacts {max(gaps):.2f} um apart, "
+                                 f"more than {limit} um")
+            return [(index + 0.5) * pitch for index in chosen]
         intervals = 1
         while True:
             chosen = sorted({round(first + i * (last - first) / intervals) for i in range(intervals + 1)})
@@ -137,6 +147,22 @@ class CellBuilder:
     def contact(self, x, y):
         half = self.template["contacts"]["size"] / 2
         self.add("Cont", x - half, y - half, x + half, y + half)
+
+    def tunnel(self, track, x1, x2, contacts):
+        """A GatPoly underpass on a tunnel track between the inner stripes, with contacts up to Metal1."""
+        t = self.template["tunnels"]
+        y = t["tracks"][track]
+        half = t["poly_width"] / 2
+        pad = t["pad"] / 2
+        self.poly(x1, y - half, x2, y + half)
+        for x in contacts:
+            if not x1 - 1e-9 <= x <= x2 + 1e-9:
+                raise InputError(f"{self.name}: tunnel contact at {x} is off its underpass")
+            self.poly(x - pad, y - pad, x + pad, y + pad)
+            self.contact(x, y)
+
+    def tunnel_y(self, track):
+        return self.template["tunnels"]["tracks"][track]
 
     def text(self, name, x, y):
         self.cell.shapes(self.layers["Metal1.text"]).insert(db.Text(name, db.Trans(units(x), units(y))))

@@ -1,6 +1,6 @@
 import runpy
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from esguard.errors import InputError
@@ -37,7 +37,7 @@ class CellSources:
     ring: str
     draw: object
     cell_class: str
-    extra: dict = field(default_factory=dict)
+    inner_sites: list = None
 
 
 def read_text(path):
@@ -142,4 +142,8 @@ def load_cell(folder, template):
     cell_class = namespace.get("CLASS", "CORE")
     if cell_class not in ("CORE", "CORE WELLTAP", "CORE SPACER", "CORE TIEHIGH", "CORE TIELOW"):
         raise InputError(f"{where}: unknown CLASS {cell_class!r}")
-    return CellSources(name, folder, ports, directions, devices, sites, ring, draw, cell_class)
+    inner_sites = namespace.get("INNER_CONTACT_SITES")
+    if inner_sites is not None and not (isinstance(inner_sites, list)
+                                        and all(isinstance(i, int) and 0 <= i < sites for i in inner_sites)):
+        raise InputError(f"{where}: INNER_CONTACT_SITES must list site indices of the cell")
+    return CellSources(name, folder, ports, directions, devices, sites, ring, draw, cell_class, inner_sites)
