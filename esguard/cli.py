@@ -41,9 +41,11 @@ def main(argv=None):
     build.add_argument("cells", nargs="+")
     build.add_argument("--out", default="build")
     build.add_argument("--merge", action="store_true", help="also write esguard.gds and esguard.lef")
+    build.add_argument("--template", default=argparse.SUPPRESS)
     build.set_defaults(run=cmd_build)
     doc = commands.add_parser("template-doc", help="render the template's reference page")
     doc.add_argument("--output", default="doc/template.rst")
+    doc.add_argument("--template", default=argparse.SUPPRESS)
     doc.set_defaults(run=cmd_template_doc)
     args = parser.parse_args(argv)
     try:

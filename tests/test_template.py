@@ -73,7 +73,7 @@ GARBLED = [
     ("number for pair", put("zones", "pmos", 3.3), "zones.pmos: expected a pair of numbers"),
     ("short layer", put("layers", "NWell", [31]), "layers.NWell: expected [layer, datatype]"),
     ("list for section", put("site", None, ["esg_site"]), "site: expected a mapping"),
-    ("height off tracks", put("site", "tracks", 13), "is not 13 tracks of"),
+    ("height off tracks", put("site", "tracks", 12), "is not 12 tracks of"),
     ("rails apart", put("rails", "vdd_y", 4.62), "the rails are not one site height apart"),
     ("gate contact side", put("devices", "pmos_gate_contact", "left"), "must be top or bottom"),
 ]
@@ -100,8 +100,6 @@ def test_missing_template(run, tmp_path):
     assert f"{path}: template file not found" in message
 
 
-@pytest.mark.xfail(strict=True, reason="cli.py adds --template to the top-level parser only, so argparse "
-                                       "refuses `esguard build CELL --template PATH` with exit 2")
 def test_template_option_after_build(run, tmp_path):
     result = run("build", ROOT / "cells" / "fill_x1", "--out", tmp_path / "out", "--template", TEMPLATE)
     assert result.returncode == 0, result.stderr
@@ -244,13 +242,13 @@ def literal_hits(path):
 
 def test_template_literals_found(tmp_path):
     floats, integers = template_literals()
-    assert {5.04, 0.48, 0.44, 2.30, 1.76, 2.54, 3.28, 4.56, 0.40} <= floats
-    assert {12, 31, 189} <= integers
+    assert {5.46, 0.48, 0.44, 2.50, 1.76, 2.96, 3.70, 4.98, 0.40} <= floats
+    assert {13, 31, 189} <= integers
 
     # the scan itself finds a planted number, in code and in a format string
     planted = tmp_path / "planted.py"
-    planted.write_text('HEIGHT = 5.04\nPITCH = 1e-9\nSIZE = f"SIZE {x} BY 5.040 ;"\n# 0.48 in a comment\n')
-    assert literal_hits(planted) == ["line 1: 5.04", "line 3: 5.040"]
+    planted.write_text('HEIGHT = 5.46\nPITCH = 1e-9\nSIZE = f"SIZE {x} BY 5.460 ;"\n# 0.48 in a comment\n')
+    assert literal_hits(planted) == ["line 1: 5.46", "line 3: 5.460"]
 
 
 @pytest.mark.parametrize("path", SOURCES)

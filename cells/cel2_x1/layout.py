@@ -35,6 +35,9 @@ DEVICES = [
 HALF = 0.08
 STUB = 0.05
 
+# the B and Q straps are widened by 0.02 and 0.05 um so that each covers a routing track of the
+# 0.48 um grid (x = 3.60 and 5.52); A's strap sits on the track at x = 2.16
+
 
 def draw(c):
     rows = c.rows()
@@ -66,13 +69,13 @@ def draw(c):
     c.metal1(A1 - 0.13, n_gate[1], A2 + 0.13, n_gate[3])
 
     # B: both gate columns, joined in the PMOS gate-contact row
-    c.pin("B", B3 - HALF, n_gate[1], B3 + HALF, p_gate[3])
+    c.pin("B", B3 - HALF - 0.02, n_gate[1], B3 + HALF, p_gate[3])
     vertical(B4, n_gate[1], p_gate[3])
     c.metal1(B3 - 0.13, p_gate[1], B4 + 0.13, p_gate[3])
 
     # Q: gate columns Q0 and Q5, the two drains at the cell ends, all on the upper underpass
     vertical(Q0, n_gate[1], p_gate[3])
-    c.pin("Q", Q5 - HALF, n_gate[1], Q5 + HALF, p_gate[3])
+    c.pin("Q", Q5 - HALF, n_gate[1], Q5 + HALF + 0.05, p_gate[3])
     q5_contact = Q5 - 0.12
     c.metal1(q5_contact - cont - STUB, y_t2 - cont, Q5, y_t2 + cont)
     qd_p = d["MP7"].sd_pad(0)
