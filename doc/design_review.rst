@@ -26,9 +26,10 @@ First plan
      - high
      - pSD over the PMOS half and the p+ ring only, with pSD.i, pSD.j and pSD.d1 kept by the written edges of
        the :doc:`template`
-     - LVS of ``inv_x1``, ``tap_x1`` and ``fill_x1`` in ``signoff run signoff/esguard.toml``, and a
-       hardened-deck case with pSD over an NFET
-     - LVS exists now (step 1). The hardened-deck case comes with step 6.
+     - LVS of ``inv_x1``, ``tap_x1``, ``fill_x1`` and ``cel2_x1`` in ``signoff run signoff/esguard.toml``,
+       and a hardened-deck case with pSD over an NFET
+     - LVS of the four cells passes in ``signoff run signoff/esguard.toml`` (step 1). The hardened-deck case
+       comes with step 6.
    * - R2
      - placement gaps of one or two sites break NW.b, pSD.b and Act.b, and no fill cell is in the first
        release
@@ -67,11 +68,14 @@ First plan
        DETFF
      - medium
      - both inner stripes contacted at the first and the last site and at most every 5 um between, on
-       positions kept free of crossing straps
+       positions kept free of crossing straps (``INNER_CONTACT_SITES``)
      - the contacted inner stripes drawn by the template, the kit DRC of ``cel2_x1`` in signoff's drc check,
        and the kit DRC of ``detff_c_x1`` and ``dicelat_x1``
-     - The template's stripes and the DRC of ``cel2_x1`` exist now (step 1). The DETFF and the DICE latch
-       come with step 2.
+     - The contacted inner stripes exist (step 1). The kit DRC of ``cel2_x1`` (15 sites, 7.20 um wide, with
+       an intermediate inner-stripe contact at site 8) passes in signoff's drc check in
+       ``signoff run signoff/esguard.toml``. With its end contacts alone, no stripe Activ would lie more than
+       3.36 um from a contact, within LU.d (6 um), so this cell does not show the failure. The DETFF and the
+       DICE latch come with step 2.
    * - R7
      - ``signoff run --only drc`` judges the configured cells instead of the given GDS, and empties
        ``build/signoff/esguard/``
@@ -97,7 +101,8 @@ First plan
      - ``la_leg_long`` built with ``esguard build`` only, the LB-side case, and the hand-calculation test
      - step 9
 
-The ring strips of 8.16 um and 14.4 um that showed R6 are not kept as cases yet.
+The ring strips of 8.16 um and 14.4 um that showed R6 are not built as cases, and no step of the order of work
+adds them.
 
 Second review
 -------------
@@ -114,7 +119,8 @@ Second review
    * - 1
      - In a DICE latch holding 0101, the sensitive drains of the pair X1, X2 are the off PMOS of X1 and the
        off NMOS of X2. ``pairs`` compares NMOS with NMOS and PMOS with PMOS only, so it never measures this
-       spacing, and the template can place the two drains 1.96 um apart in one column.
+       spacing, and the template can place the two drains 2.38 um apart in one column (1.96 um when the
+       template had 12 tracks).
      - ``pairs`` also measures the NMOS drains of each net against the PMOS drains of the other net, and
        holds each mixed spacing to the pair's limit.
      - a case where only the mixed spacing fails

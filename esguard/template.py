@@ -8,6 +8,7 @@ from esguard.errors import InputError
 
 PAIR = "pair"
 LAYER = "layer"
+NUMBERS = "numbers"
 
 SCHEMA = {
     "kit": str,
@@ -26,6 +27,7 @@ SCHEMA = {
     "contacts": {"size": float, "rail_pitch": float, "inner_pad": PAIR, "inner_max_pitch": float},
     "devices": {"types": list, "length": float, "generator": str, "nmos_gate_contact": str,
                 "pmos_gate_contact": str},
+    "rules": NUMBERS,
 }
 
 
@@ -39,6 +41,13 @@ def _check(value, kind, where):
                 and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)):
             raise InputError(f"{where}: expected a pair of numbers, got {value!r}")
         return (float(value[0]), float(value[1]))
+    if kind is NUMBERS:
+        if not isinstance(value, dict):
+            raise InputError(f"{where}: expected a mapping")
+        for key in value:
+            if not isinstance(key, str):
+                raise InputError(f"{where}: expected a name, got {key!r}")
+        return {key: _check(number, float, f"{where}.{key}") for key, number in value.items()}
     if kind is float:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise InputError(f"{where}: expected a number, got {value!r}")

@@ -206,12 +206,7 @@ def literal(text):
     return int(text)
 
 
-KIT_RULES = pytest.mark.xfail(strict=True, reason="templatedoc.py RULES writes pSD.c and pSD.d as 0.18, pSD.i and "
-                              "pSD.j as 0.30 and Cnt.a as 0.16, equal to psd.rail_half_height, "
-                              "ring.stripe_width and contacts.size")
-SOURCES = [pytest.param(path, id=str(path.relative_to(ROOT)),
-                        marks=[KIT_RULES] if path.name == "templatedoc.py" else [])
-           for path in sorted((ROOT / "esguard").rglob("*.py"))]
+SOURCES = [pytest.param(path, id=str(path.relative_to(ROOT))) for path in sorted((ROOT / "esguard").rglob("*.py"))]
 
 
 def template_literals():

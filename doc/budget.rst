@@ -1,0 +1,56 @@
+CI budget
+=========
+
+CI must end within 60 minutes on a machine with 2 cores, for the whole library at every corner it holds. The run
+is split into stages, and each stage is one target of the Makefile. CI runs the stages in the order below and
+prints the wall time of each on every run, followed by a summary table. The stages together run exactly what
+``make all`` and ``make test`` run, and CI stops with an error if ``make all`` gains a target that no stage runs.
+
+``make budget`` runs the same stages pinned to two cores (``taskset -c 0,1``). It makes a new venv of its own
+under ``build/`` and turns the pip cache off, so the set-up stage is timed as in a fresh clone, and the venv in
+use is left alone. It fails when a stage fails or is over its limit. The limits are those of the esguard
+architecture, section Budgets, and leave 10 minutes of margin. They are held once, in the stage table of
+``.ci/stages``, where adding a stage is a change of one line.
+
+Limits
+------
+
+==========================================  ===========  ==================
+stage                                       make target  limit on 2 cores
+==========================================  ===========  ==================
+set-up (venv, packages)                     ``setup``    3 min
+build all cells                             ``cells``    3 min
+extract and characterise, two corners       not built    20 min
+route and stream the block                  not built    5 min
+``signoff run``, with faults                ``signoff``  14 min
+pytest                                      ``test``     5 min
+==========================================  ===========  ==================
+
+A stage that has no make target yet is reported as not built, never as within its limit. Extraction with
+characterisation and the routed block are not built yet.
+
+The signoff stage fails unless ``signoff run`` exits with 0 and its last line is ``SIGNOFF PASS`` or ``SIGNOFF
+OPEN``. The pytest stage fails when pytest collects no tests (exit 5). The output of each stage is kept in
+``build/TARGET.log`` as well (``build/signoff.log`` for the sign-off).
+
+Figures
+-------
+
+The figures below were measured by ``make budget`` on a machine with 8 cores (AMD EPYC, ``nproc`` of 8), with
+the stages pinned to 2 of them (``nproc`` of 2 within the run). The library held ``inv_x1``, ``tap_x1``,
+``fill_x1`` and ``cel2_x1``, and the whole run took 45 s.
+
+==========================================  =========  ==========
+stage                                       time (s)   limit (s)
+==========================================  =========  ==========
+set-up                                      14         180
+build all cells                             1          180
+extract and characterise                    not built  1200
+route and stream                            not built  300
+``signoff run``, with faults                18         840
+pytest                                      12         300
+==========================================  =========  ==========
+
+All stages that exist were within their limits. The sign-off ended in ``SIGNOFF OPEN``, with no Liberty, routed
+block, benches or planted faults to judge yet, so its figure will grow as they are added. Two of the 52 pytest
+cases failed in that run, while the row template was being changed, so ``make budget`` ended with an error.

@@ -3,8 +3,8 @@
 esguard is a set of QA decks and a small cell library for radiation-tolerant storage cells on the IHP SG13G2 kit.
 The decks check what such cells need and the kit does not ship: spacing between critical storage nodes, closed
 guard rings and tap distance, a static hold path on every storage node, and balance between the two legs of a
-double-edge flip-flop. The cells are drawn on a 12-track template with guard rings of their own, and they are
-signed off like any library.
+double-edge flip-flop. The cells are drawn on a 13-track template (5.46 um high) with guard rings of their own,
+and they are signed off like any library.
 
 ## Set-up on a fresh machine
 
@@ -50,9 +50,11 @@ built yet.
 
 ## Cells of this release
 
-| cell | sites | size (um) | function |
-|---|---|---|---|
-| `inv_x1` | 4 | 1.92 x 5.04 | inverter |
-| `tap_x1` | 2 | 0.96 x 5.04 | well and substrate tie |
-| `fill_x1` | 1 | 0.48 x 5.04 | fill that carries the wells, implants and ring stripes across placement gaps |
-| `cel2_x1` | see doc/cells.rst | see doc/cells.rst | improved static C-element of Anti-Interference Low-Power Double-Edge Triggered Flip-Flop Based on C-Elements, Section 3.1 |
+| cell | sites | size (um) | area (um2) | function |
+|---|---|---|---|---|
+| `inv_x1` | 4 | 1.92 x 5.46 | 10.48 | inverter |
+| `tap_x1` | 2 | 0.96 x 5.46 | 5.24 | well and substrate tie |
+| `fill_x1` | 1 | 0.48 x 5.46 | 2.62 | fill that carries the wells, implants and ring stripes across placement gaps |
+| `cel2_x1` | 15 | 7.20 x 5.46 | 39.31 | improved static C-element of Anti-Interference Low-Power Double-Edge Triggered Flip-Flop Based on C-Elements, Section 3.1 |
+
+Each cell, with the derivation of its schematic, is described on the Cells page of the reference manual.
