@@ -38,19 +38,19 @@ Figures
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (AMD EPYC, ``nproc`` of 8), with
 the stages pinned to 2 of them (``nproc`` of 2 within the run). The library held ``inv_x1``, ``tap_x1``,
-``fill_x1`` and ``cel2_x1``, and the whole run took 45 s.
+``fill_x1`` and ``cel2_x1``, and the whole run took 42 s.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      14         180
+set-up                                      15         180
 build all cells                             1          180
 extract and characterise                    not built  1200
 route and stream                            not built  300
-``signoff run``, with faults                18         840
-pytest                                      12         300
+``signoff run``, with faults                15         840
+pytest                                      11         300
 ==========================================  =========  ==========
 
-All stages that exist were within their limits. The sign-off ended in ``SIGNOFF OPEN``, with no Liberty, routed
-block, benches or planted faults to judge yet, so its figure will grow as they are added. Two of the 52 pytest
-cases failed in that run, while the row template was being changed, so ``make budget`` ended with an error.
+All stages that exist were within their limits, and ``make budget`` exited with 0. The sign-off ended in
+``SIGNOFF OPEN``, with no Liberty, routed block, benches or planted faults to judge yet, so its figure will grow as
+they are added. The 52 pytest cases passed.
