@@ -12,7 +12,7 @@ import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "cells" / "template.yaml"
-LIBRARY = ("inv_x1", "tap_x1", "fill_x1")
+LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1")
 
 
 def esguard(*args):
@@ -135,3 +135,13 @@ def library(tmp_path_factory):
     result = esguard(*args)
     assert result.returncode == 0, result.stderr
     return Build(out, yaml.safe_load(TEMPLATE.read_text()))
+
+
+@pytest.fixture
+def build_folder(tmp_path):
+    def make(folder, template=TEMPLATE):
+        out = tmp_path / "out"
+        result = esguard("--template", template, "build", folder, "--out", out)
+        assert result.returncode == 0, result.stderr
+        return Build(out, yaml.safe_load(Path(template).read_text()))
+    return make

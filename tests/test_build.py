@@ -7,7 +7,7 @@ import pytest
 
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ("inv_x1", "tap_x1", "fill_x1")
+LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1")
 MACRO = re.compile(r"^MACRO (\S+)\n(.*?)^END \1\n", re.M | re.S)
 SIZE = re.compile(r"^\s*SIZE (\S+) BY (\S+) ;$", re.M)
 
