@@ -75,19 +75,14 @@ def test_device_not_of_kit(run, cell_copy, tmp_path):
     assert "device MN1: type 'nokit_nmos' is not an sg13_lv device" in message
 
 
-def test_magic_exits_nonzero(run, fake_magic, tmp_path):
-    fake_magic('echo "nokit: technology not found" >&2\nexit 1\n')
+@pytest.mark.parametrize("body, expected", [
+    ('echo "nokit: technology not found" >&2\nexit 1\n', "magic exited with 1: nokit: technology not found"),
+    ("exit 0\n", "magic wrote no GDS for device"),
+], ids=["exits nonzero", "writes no gds"])
+def test_magic_fails(run, fake_magic, tmp_path, body, expected):
+    fake_magic(body)
     out = tmp_path / "out"
-    message = failure(run("build", ROOT / "cells" / "inv_x1", "--out", out))
-    assert "magic exited with 1: nokit: technology not found" in message
-    assert not (out / "gds").exists()
-
-
-def test_magic_writes_no_gds(run, fake_magic, tmp_path):
-    fake_magic("exit 0\n")
-    out = tmp_path / "out"
-    message = failure(run("build", ROOT / "cells" / "inv_x1", "--out", out))
-    assert "magic wrote no GDS for device" in message
+    assert expected in failure(run("build", ROOT / "cells" / "inv_x1", "--out", out))
     assert not (out / "gds").exists()
 
 

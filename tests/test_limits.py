@@ -36,6 +36,19 @@ def test_nmos_width_at_zone(run, cell_copy, tmp_path, width, fits):
         assert "does not fit the template's zone of 0.84 um" in failure(result)
 
 
+# device Activ at least 0.36 um inside the cell edges (inv_x1's NMOS Activ starts 0.425 um in)
+
+@pytest.mark.parametrize("shift, fits", [(-0.065, True), (-0.07, False)])
+def test_device_at_side_clearance(run, cell_copy, tmp_path, shift, fits):
+    folder = cell_copy()
+    rewrite(folder / "layout.py", 'type="sg13_lv_nmos", w=0.74, x=0.83', f'type="sg13_lv_nmos", w=0.74, x={0.83 + shift:.3f}')
+    result = run("build", folder, "--out", tmp_path / "out")
+    if fits:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert "device MN1 has Activ from 0.355 to 1.165 um, closer than 0.36 um to a cell edge" in failure(result)
+
+
 # inner-stripe contacts at most 5.0 um apart
 
 def test_inner_contacts_just_past_pitch(run, cell_copy, tmp_path):

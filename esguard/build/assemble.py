@@ -222,6 +222,11 @@ class CellBuilder:
                 dy = units(zones["pmos"][1]) - active.top
             move = db.Trans(units(spec.x) - gate_x, dy)
             placed = {layer: region.transformed(move) for layer, region in regions.items()}
+            left, right = placed["Activ"].bbox().left, placed["Activ"].bbox().right
+            clearance = units(zones["side_clearance"])
+            if left < clearance or right > units(self.width) - clearance:
+                raise InputError(f"{self.name}: device {spec.name} has Activ from {left * DBU:.3f} to "
+                                 f"{right * DBU:.3f} um, closer than {zones['side_clearance']} um to a cell edge")
             for layer, region in placed.items():
                 self.cell.shapes(self.layers[layer]).insert(region)
             self.devices[spec.name] = Device(spec, placed)

@@ -52,11 +52,12 @@ def generate_devices(specs, template, run_dir):
     run_dir.mkdir(parents=True)
     if not unique:
         return {}
-    if shutil.which("magic") is None:
+    magic = shutil.which("magic")
+    if magic is None:
         raise InputError("magic is not on PATH")
     script = run_dir / "devices.tcl"
     script.write_text(device_script(unique.values(), template))
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), script.name]
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), script.name]
     try:
         result = subprocess.run(command, cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True,
                                 text=True, timeout=300)

@@ -26,7 +26,7 @@ def build_cell(folder, template, out):
     macro = lef.macro_lef(builder)
     lef_path = out / "lef" / f"{sources.name}.lef"
     lef_path.parent.mkdir(parents=True, exist_ok=True)
-    lef_path.write_text(lef.library_lef({sources.name: macro}, f" and cells/{sources.name}"))
+    lef_path.write_text(lef.library_lef({sources.name: macro}, template, f" and cells/{sources.name}"))
     (out / "lef" / "macros").mkdir(exist_ok=True)
     (out / "lef" / "macros" / f"{sources.name}.lef").write_text(macro)
     return builder
@@ -47,5 +47,5 @@ def merge_library(names, template, out):
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     merged.write(str(out / "gds" / "esguard.gds"), options)
-    (out / "lef" / "esguard.lef").write_text(lef.library_lef(macros, " and the cells' layout.py"))
+    (out / "lef" / "esguard.lef").write_text(lef.library_lef(macros, template, " and the cells' layout.py"))
     (out / "lef" / "esg_site.lef").write_text(lef.site_lef(template))
