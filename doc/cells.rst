@@ -2,8 +2,8 @@ Cells
 =====
 
 The cells of this release are drawn on the row template (:doc:`template`), so every cell is 5.46 um high and a
-whole number of 0.48 um sites wide, with guard rings of its own. The C-element DETFF ``detff_c_x1`` and the DICE
-latch ``dicelat_x1`` of the first release are not drawn yet.
+whole number of 0.48 um sites wide, with guard rings of its own. The DICE latch ``dicelat_x1`` of the first
+release is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -39,13 +39,22 @@ latch ``dicelat_x1`` of the first release are not drawn yet.
      - 39.31
      - improved static C-element, Q follows A and B when they agree and holds otherwise
      - 14, MN1 to MN7 and MP1 to MP7
+   * - ``detff_c_x1``
+     - 37
+     - 17.76 x 5.46
+     - 96.97
+     - C-element double-edge flip-flop, Q takes D at both edges of CLK
+     - 46, MN1, MN2, MP1, MP2 and MNA1 to MPB7
 
 The schematic of each cell is the hand-written CDL netlist ``cells/NAME/NAME.cdl``, which LVS compares with the
 layout. It is never derived from the layout. Every cell has the supply ports VDD and VSS on the rails.
 
-In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt and lock pass
-on these four cells. The run ends in ``SIGNOFF OPEN``, with routed, logic, liberty, arcs and spec open on the
-pending list, because the block, the Liberty files and the benches are not built yet.
+In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock and
+faults pass on these five cells, and the truth benches ``cel2_truth`` and ``detff_truth`` pass at tt and ss.
+The run ends in ``SIGNOFF OPEN``, with routed, logic, liberty, arcs and spec open on the pending list, because
+the block, the Liberty files, the glitch benches and the DICE latch are not built yet. The spec row
+``detff_area`` is open too, because signoff's spec check measures the bounding box of the drawn shapes, with
+the NWell past the cell's sides, and not the cell's outline (see the ``detff_c_x1`` section).
 
 Device sizes
 ------------
@@ -165,7 +174,7 @@ A one-off transient was run on the extracted netlist ``build/extracted/cel2_x1.s
 5 fF load on Q. A and B walked through the steps below, and Q was read at the end of each step. Q follows the truth table in every
 step, with Q within 10 uV of a rail at every reading. The deck was written in a scratch folder and is not committed;
 it was run again on the netlist extracted from the present layout, after the B and Q pin straps were widened to the
-routing tracks, with the same readings. The committed truth-table bench ``cel2_truth`` comes with step 5 of the plan's order of work.
+routing tracks, with the same readings. The committed bench ``cel2_truth`` below has since taken its place.
 
 ====  ==  ==  ==========  ======
 step  A   B   Q expected  Q read
@@ -180,3 +189,137 @@ step  A   B   Q expected  Q read
 8     1   0   1 (hold)    1
 9     0   0   0           0
 ====  ==  ==  ==========  ======
+
+The bench ``benches/cel2_truth.sp`` runs in ``signoff run`` on the extracted netlist at tt and ss. Each input is
+driven through a switch onto 5 fF, so that an opened switch leaves the input floating at its last level, as a
+latch in its high-impedance state leaves the input of the C-element that it feeds. The bench takes 22 rows of
+4 ns. The first nine drive both inputs through 00 and 11 and enter each hold row from both sides, and the rest
+float A at 1 and at 0, then B, while the other input moves. Q is read 2 ns after the input edge of each row,
+against 90% and 10% of the supply, and the bench prints the number of rows that differ from the table as
+``mismatches``. ``signoff run signoff/esguard.toml`` gave 0 at tt and 0 at ss.
+
+The planted fault ``tests/faults/cel2_hold_lost.patch`` ties off the gates of MN1 and MP1 and gives MN6 and MP6
+the input B in place of Q, in the schematic and the layout alike, so that LVS stays clean and Q follows B. The
+faults check of the same run caught it with 5 mismatching rows at tt and at ss.
+
+detff_c_x1
+----------
+
+``detff_c_x1`` is the double-edge flip-flop of Anti-Interference Low-Power Double-Edge Triggered Flip-Flop Based
+on C-Elements (Sections 3.1 to 3.3, Figure 11). Q takes the value of D at every rising and every falling edge of
+CLK and holds it between edges.
+
+====  =========
+port  direction
+====  =========
+CLK   input
+D     input
+Q     output
+====  =========
+
+Schematic
+~~~~~~~~~
+
+Section 3.1 describes the flip-flop as a clock tree of the inverters INV1 and INV2, the two latches LA and LB
+built from the improved static C-element, and an output stage. Section 3.2 says that LA and LB latch D while the
+clock is high and while it is low, that a latch in its turn-off state is in high impedance and does not affect
+the C-element that it feeds, that at most one of A and B is in that state at any time, and that Q equals D only
+when A and B agree. Table 1 gives the output stage's rule for A, B and Q with the high-impedance rows.
+
+The reading taken here is that INV1 drives CKB from CLK and INV2 drives CK from CKB, that LA is a C-element on D
+and CK with output A, that LB is one on D and CKB with output B, and that the output stage is one on A and B that
+drives Q. LA drives A when D equals CK and holds it otherwise, which is its high-impedance state, and LB drives B
+when D equals CKB. Exactly one latch drives at any time, so at most one of A and B is held, as Section 3.2 says.
+A can then only rise while CLK is high and only fall while CLK is low, and B the reverse, so each changes at most
+once in a clock phase, whatever D does. At a clock edge the latch that has just been released takes D, A and B
+agree, and Q takes D. Between edges A and B differ whenever D has changed, so the output stage holds Q, which
+is the behaviour of the glitch waveform of Section 3.3.
+
+Each of the three stages is the static C-element of ``cel2_x1``: the inner node (YA, YB, YQ) is the majority
+complement of the two inputs and the stage output, in three series pairs per half, and an inverter drives the
+stage output from it. The flip-flop has 46 transistors, against the 32 of the paper's Table 2. The text copy of
+the paper lacks the transistor diagram of Figure 10, so the split of the paper's 32 among its stages is not
+known. The three stages keep the 14-transistor form of ``cel2_x1`` so that one derivation and one layout
+pattern serve every C-element of the library. A merged form with a parallel pair per half (12 transistors a
+stage) would save six transistors but was not drawn, and the area row ``detff_area`` (110 um2) is met without
+it.
+
+=====================  =========================  ==================  ==============  =================
+stage                  function                   devices             inner node      series middles
+=====================  =========================  ==================  ==============  =================
+INV1                   CKB = NOT CLK              MN1, MP1
+INV2                   CK = NOT CKB               MN2, MP2
+LA                     A = C(D, CK)               MNA1 to MPA7        YA              ma, za1, za2, pa,
+                                                                                      wa1, wa2
+output stage           Q = C(A, B)                MNQ1 to MPQ7        YQ              mq, zq1, zq2, pq,
+                                                                                      wq1, wq2
+LB                     B = C(D, CKB)              MNB1 to MPB7        YB              mb, zb1, zb2, pb,
+                                                                                      wb1, wb2
+=====================  =========================  ==================  ==============  =================
+
+Every device has W_n = 0.74 um or W_p = 1.12 um at L = 0.13 um, as in ``cel2_x1``. The output inverter MNQ7 and
+MPQ7 has the devices of the kit's ``sg13g2_inv_1``, so Q drives like an x1 cell.
+
+Layout
+~~~~~~
+
+The cell is 37 sites wide (17.76 um, 96.97 um2). From left to right it holds the two clock inverters on one
+strip, then LA, the output stage and LB. The output stage lies between LA and LB, so that A and B are as far
+apart as the row allows.
+
+Each stage lies on one strip of Activ per half, with the gate columns in1, in2, in2, o, o, in1 and Y from left to
+right, where o is the stage output and in1 and in2 are its inputs (D and CK for LA, B and A for the output
+stage, D and CKB for LB). Along the strip the diffusions are Y, m, VSS, z1, Y, z2, VSS and the stage output, so the
+series pairs in1 with in2, in2 with o and o with in1 share their Y and VSS diffusions with their neighbours. The two o columns are 0.96 um apart, with the Y drain between them, so that
+its strap can rise between their gate contacts and its underpass contact keeps Gat.b to theirs on the other
+track. Y runs on the lower underpass to the gate of the stage's inverter, and the stage output runs on the upper
+underpass from the inverter drain to the two o columns. The two in2 columns are joined in both gate-contact rows
+and cross the middle band on one strap.
+
+CK reaches LA's in2 strap on the upper underpass, under LA's Y and D straps. A continues on LA's upper underpass
+into the output stage, to its in2 strap. D, CKB and B cross other stages in Metal2, on horizontal lines at
+y = 2.07, 2.52 and 2.93 um, which the LEF covers with OBS. The pins CLK, D and Q are vertical Metal1 straps
+centred on the routing tracks at x = 1.20, 3.12 and 12.24 um. The inner-stripe contacts are at sites 0, 8, 18,
+28 and 36 (``INNER_CONTACT_SITES``), in gaps between straps that the column positions keep free. The nets A, B,
+CK, CKB, YA, YB and YQ are labelled on Metal1 with the schematic's names.
+
+A and B are a critical pair. Their drain diffusions are the Activ of the drains of MNA7 and MPA7, at x = 6.695
+to 7.035 um, and of MNB7 and MPB7, at x = 16.685 to 17.025 um, in the NMOS zone (y = 0.48 to 1.22 um) and the
+PMOS zone (y = 3.86 to 4.98 um). The spacings below follow from those drawn coordinates. A klayout.db script
+run on ``build/gds/detff_c_x1.gds`` gave the same values. The ``pairs`` deck that will measure them comes with
+step 7 of the order of work.
+
+============  ==============  =============
+A drain       B drain         spacing (um)
+============  ==============  =============
+NMOS          NMOS            9.65
+PMOS          PMOS            9.65
+NMOS          PMOS            10.00
+PMOS          NMOS            10.00
+============  ==============  =============
+
+The spec row ``detff_area`` (at most 110 um2) holds for the outline of 96.97 um2, which is the figure
+``detff_c_x1.area_um2`` that signoff's lvs check reports and the LEF size. Signoff's spec check reads the same
+figure as the bounding box of all drawn shapes instead, 18.56 by 6.10 um (113.216 um2), because the NWell reaches
+0.40 um past each side of the cell and above the VDD rail so that abutted wells merge. The row is therefore on the
+pending list with a reason that starts with 'tool:', and ``tests/test_area.py`` holds the outline in
+``lef/esguard.lef`` to the row's limit in its place. The stretch row ``detff_area_goal`` (66 um2) is not met.
+
+Simulation
+~~~~~~~~~~
+
+The bench ``benches/detff_truth.sp`` runs in ``signoff run`` on the extracted netlist at tt and ss, with 80 ps
+edges and 4 fF on Q. Two clock edges with D low set A, B and Q, and then the clock runs in phases of 6 ns while D
+moves 2 ns and 4 ns into a phase, rising and falling in both phases, and changes and returns within a phase four
+times. A, B and Q are sampled 1.5 ns after each of the 21 edges that follow, read as 1 above 90% and as 0 below
+10% of the supply, and compared with the values that the reading above gives for D and CLK. Each sample also
+reaches two rows of Table 1, the row of its A and B and the high-impedance row of the latch that D and CLK turn
+off, where every row but 00 and 11 needs Q unchanged since the previous sample. The bench prints the count of
+wrong A, B and Q values plus the rows of Table 1 that were never reached as ``mismatches``.
+``signoff run signoff/esguard.toml`` gave 0 at tt and 0 at ss.
+
+The planted fault ``tests/faults/clk_swap.patch`` gives latch LA the clock CKB in place of CK, in the schematic and
+the layout, where LA's in2 strap leaves the CK underpass and takes a via on the CKB line in Metal2. LA and LB are
+then the same circuit and A equals B at every sample. The faults check of the same run caught it with 20
+mismatches at tt and at ss. On the faulted schematic, ``signoff sim signoff/esguard.toml detff_truth
+--schematic`` also gave 20 at both corners, of which 18 are wrong values and 2 are the unreached rows 01 and 10.

@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan of esguard has had two design reviews. The design review of the first plan raised nine findings (R1
-to R9), each shown with a failing case, and the plan was fixed for each. The second review of the plan raised
-two cases, both against decks that are not built yet. The tables below give, for every finding, the test or
-run that is to catch it again, and whether that test exists now or which step of the plan's order of work
-(steps 1 to 11) brings it. Step 1, the present one, takes the template, ``inv_x1``, ``tap_x1``, ``fill_x1``
-and ``cel2_x1`` through layout and ``signoff run`` in CI.
+The plan of esguard has had three design reviews. The design review of the first plan raised nine findings
+(R1 to R9), each shown with a failing case, and the plan was fixed for each. The second review of the plan
+raised two cases, both against decks that are not built yet. The third review read the revised plan with the
+first four cells as built and raised three findings (R10 to R12). The tables below give, for every finding,
+the test or run that is to catch it again, and whether that test exists now or which step of the plan's order
+of work (steps 1 to 11) brings it. Step 1 took the template, ``inv_x1``, ``tap_x1``, ``fill_x1`` and
+``cel2_x1`` through layout and ``signoff run`` in CI. Step 2 draws ``detff_c_x1`` and ``dicelat_x1``, and
+``detff_c_x1`` with its truth benches and the ``clk_swap`` fault is in place now.
 
 First plan
 ----------
@@ -38,7 +40,7 @@ First plan
        ``filler_placement`` below full density
      - ``fill_x1`` as a first-release cell, rows with gaps of one and two sites through the kit DRC with and
        without fill, and the ``routed`` check on ``rowtest``
-     - ``fill_x1`` exists now (step 1). The gap rows and the routed block come with step 4, and the gap rows
+     - ``fill_x1`` exists now (step 1). The gap rows and the routed block come with step 3, and the gap rows
        are not run yet.
    * - R3
      - the CI stages add up to the whole 60 minutes on two cores, with no set-up and no margin
@@ -62,7 +64,7 @@ First plan
      - statetables for the C-element and both DETFFs
      - the ``falling_arc_dropped`` fault, which the liberty check must fail, and the liberty check on every
        landing
-     - step 3
+     - step 4
    * - R6
      - inner ring stripes tied only through the rail contacts fail LU.d and LU.d1 in cells as wide as the
        DETFF
@@ -74,8 +76,9 @@ First plan
      - The contacted inner stripes exist (step 1). The kit DRC of ``cel2_x1`` (15 sites, 7.20 um wide, with
        an intermediate inner-stripe contact at site 8) passes in signoff's drc check in
        ``signoff run signoff/esguard.toml``. With its end contacts alone, no stripe Activ would lie more than
-       3.36 um from a contact, within LU.d (6 um), so this cell does not show the failure. The DETFF and the
-       DICE latch come with step 2.
+       3.36 um from a contact, within LU.d (6 um), so this cell does not show the failure. The kit DRC of
+       ``detff_c_x1`` (37 sites, 17.76 um wide, with inner-stripe contacts at sites 0, 8, 18, 28 and 36)
+       passes in the same check. The DICE latch comes with the rest of step 2.
    * - R7
      - ``signoff run --only drc`` judges the configured cells instead of the given GDS, and empties
        ``build/signoff/esguard/``
@@ -133,3 +136,48 @@ Second review
        input pin as a hold path.
      - the keeper removed from a storage node on Q
      - Not built yet (step 8). The case is on the pending list under ``brief:deck:static``.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 22 22 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R10
+     - In ``cel2_x1`` no horizontal Metal1 path is free across a C-element, because every net with NMOS and
+       PMOS terminals is a vertical Metal1 strap across the middle band, and one C-element takes both
+       underpass tracks over most of its width. In the order LA, output stage, LB, four nets must cross the
+       output stage, and in the DICE order X1 X2 X3 X4 four nets must cross X2.
+     - high
+     - A cell may join its inner nets with Via1 and horizontal Metal2 where the underpasses are taken. The
+       LEF covers that Metal2 with OBS, and pins stay on Metal1.
+     - drc and lvs of ``detff_c_x1`` and ``dicelat_x1`` in ``signoff run signoff/esguard.toml``, the test
+       that every Metal2 shape of ``detff_c_x1`` is under OBS in its LEF, and ``routed`` on ``rowtest``
+     - ``detff_c_x1`` carries D, CKB and B in Metal2, and its drc, lvs and lef pass. ``dicelat_x1`` comes
+       with the rest of step 2 and ``routed`` with step 3.
+   * - R11
+     - With latch LA on CKB, LA and LB are the same circuit and A equals B at every sample. Every observed
+       (A, B, Q) is then a valid row of Table 1, so a bench that judges Q against the table for the A and B
+       that it sees prints no mismatch.
+     - medium
+     - ``detff_truth`` compares A, B and Q at every sample with the values expected from D and CLK, moves D
+       in both clock phases, and counts a row of Table 1 that the walk never reached as a mismatch.
+     - the ``clk_swap`` fault in the faults check of ``signoff run signoff/esguard.toml``
+     - In place (step 2). The faults check catches ``clk_swap`` with 20 mismatches at tt and at ss, where the
+       clean cell gives 0.
+   * - R12
+     - After the lock is copied in, the new binding rows ``detff_area`` and ``dicelat_area`` fail with no
+       layout and no pending row, so ``signoff run`` ends FAIL.
+     - medium
+     - The issue that copies the lock adds a pending row for each new row, ``esguard:spec:detff_area``,
+       ``esguard:spec:dicelat_area`` and ``esguard:spec:dicelat_truth``, and drops each once it passes.
+     - the verdict of ``signoff run signoff/esguard.toml`` in CI
+     - ``detff_area`` passes and its row is dropped. The two ``dicelat`` rows stay until that cell and its
+       bench are built.

@@ -11,7 +11,7 @@ def _template(args):
 
 
 def cmd_build(args):
-    from esguard.build.run import build_cell, merge_library
+    from esguard.layout.run import build_cell, merge_library
     template = _template(args)
     names = []
     for folder in args.cells:

@@ -14,7 +14,8 @@ SCHEMA = {
     "kit": str,
     "grid": float,
     "layers": {name: LAYER for name in (
-        "Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "pSD", "NWell", "prBoundary")},
+        "Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Via1", "Metal2", "pSD", "NWell",
+        "prBoundary")},
     "site": {"name": str, "width": float, "height": float, "tracks": int, "track_pitch": float,
              "symmetry": str},
     "rails": {"width": float, "vss_y": float, "vdd_y": float},
@@ -24,6 +25,7 @@ SCHEMA = {
             "pmos_inset": float},
     "tunnels": {"tracks": PAIR, "poly_width": float, "pad": float},
     "zones": {"nmos": PAIR, "pmos": PAIR, "side_clearance": float},
+    "metal2": {"via_size": float, "metal1_pad": PAIR, "width": float, "endcap": float},
     "contacts": {"size": float, "rail_pitch": float, "inner_pad": PAIR, "inner_max_pitch": float},
     "devices": {"types": list, "length": float, "generator": str, "nmos_gate_contact": str,
                 "pmos_gate_contact": str},

@@ -29,6 +29,13 @@ RULES = {
     "Cnt.g1": ("5.14", "pSD space to Cont on nSD-Activ"),
     "Cnt.g2": ("5.14", "pSD overlap of Cont on pSD-Activ"),
     "M1.d": ("5.16", "Metal1 area, in um2"),
+    "M2.a": ("5.17", "Metal2 width"),
+    "M2.b": ("5.17", "Metal2 space or notch"),
+    "M2.c": ("5.17", "Metal2 enclosure of Via1"),
+    "M2.c1": ("5.17", "Metal2 endcap enclosure of Via1"),
+    "V1.a": ("5.19", "Via1 width"),
+    "V1.c": ("5.19", "Metal1 enclosure of Via1"),
+    "V1.c1": ("5.19", "Metal1 endcap enclosure of Via1"),
     "LU.d": ("7.2", "extension of NWell tie Activ beyond Cont, at most"),
     "LU.d1": ("7.2", "extension of substrate tie Activ beyond Cont, at most"),
 }
@@ -97,6 +104,7 @@ class Edges:
         self.rail_psd = (self.vss - self.psd["rail_half_height"], self.vss + self.psd["rail_half_height"])
         self.tunnels = template["tunnels"]
         self.contacts = template["contacts"]
+        self.metal2 = template["metal2"]
         self.cont_half = self.contacts["size"] / 2
 
     @property
@@ -286,6 +294,31 @@ def underpasses(edges):
     return section("Underpasses", *parts)
 
 
+def second_metal(edges):
+    keep = edges.keep
+    m2 = edges.metal2
+    via = m2["via_size"]
+    pad_w, pad_h = m2["metal1_pad"]
+    rows = [
+        ("Via1", f"{number(via)} square", keep("V1.a", via)),
+        ("Metal1 pad", f"{number(pad_w)} wide and {number(pad_h)} high, centred on the via",
+         f"{keep('V1.c', (pad_w - via) / 2, 3)} at the sides and {keep('V1.c1', (pad_h - via) / 2, 3)} "
+         "at the ends"),
+        ("Metal2 line", f"{number(m2['width'])} high, horizontal, past the outer vias by {number(m2['endcap'])}",
+         f"{keep('M2.a', m2['width'])}, {keep('M2.c', (m2['width'] - via) / 2, 3)} above and below the "
+         f"vias and {keep('M2.c1', m2['endcap'])} at the ends"),
+    ]
+    text = (
+        "Where the two underpasses are taken, a cell may join a net across other nets' straps in Metal2. "
+        "Each such net is one horizontal Metal2 line with a Via1 on every vertical Metal1 strap that it "
+        "joins, and the LEF covers the line with OBS, so the router sees it as a blockage. Pins stay on "
+        "Metal1. Lines of different nets keep M2.b ("
+        f"{number(edges.rule('M2.b'))} um) between them, which the cell's layout chooses. The build draws "
+        "such a net with ``CellBuilder.metal2_net(y, xs)``."
+    )
+    return section("Metal2 nets", paragraph(text), table(("item", "place", "rules kept"), rows))
+
+
 def horizontal(edges):
     keep = edges.keep
     half, clearance = edges.half, edges.clearance
@@ -427,6 +460,7 @@ def render(template):
             site_and_rails(edges),
             vertical_budget(edges),
             underpasses(edges),
+            second_metal(edges),
             horizontal(edges),
             psd_bands(edges),
             contacts(edges),

@@ -7,7 +7,7 @@ import pytest
 
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1")
+LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1", "detff_c_x1")
 MACRO = re.compile(r"^MACRO (\S+)\n(.*?)^END \1\n", re.M | re.S)
 SIZE = re.compile(r"^\s*SIZE (\S+) BY (\S+) ;$", re.M)
 
@@ -114,13 +114,14 @@ def test_source_not_text(run, cell_copy, tmp_path, source):
 
 # repeat builds
 
-def test_two_builds_match(build, tmp_path):
-    first = build("inv_x1", out=tmp_path / "first")
-    second = build("inv_x1", out=tmp_path / "second")
+@pytest.mark.parametrize("cell", ["inv_x1", "detff_c_x1"])
+def test_two_builds_match(build, tmp_path, cell):
+    first = build(cell, out=tmp_path / "first")
+    second = build(cell, out=tmp_path / "second")
 
-    name, regions, texts = contents(first.layout("inv_x1"))
-    other_name, other_regions, other_texts = contents(second.layout("inv_x1"))
-    assert name == other_name == "inv_x1"
+    name, regions, texts = contents(first.layout(cell))
+    other_name, other_regions, other_texts = contents(second.layout(cell))
+    assert name == other_name == cell
     assert set(regions) == set(other_regions)
     drawn = {tuple(first.template["layers"][layer]) for layer in ("Activ", "GatPoly", "Cont", "Metal1", "NWell")}
     assert drawn <= set(regions)
@@ -128,7 +129,7 @@ def test_two_builds_match(build, tmp_path):
         assert (regions[key] ^ other_regions[key]).is_empty(), f"layer {key[0]}/{key[1]} differs"
     assert texts and texts == other_texts
 
-    for path in ("lef/inv_x1.lef", "lef/macros/inv_x1.lef"):
+    for path in (f"lef/{cell}.lef", f"lef/macros/{cell}.lef"):
         assert (first.out / path).read_text() == (second.out / path).read_text(), path
 
 
@@ -165,3 +166,44 @@ def test_site_lef(library):
     assert size(block.group(1)) == pytest.approx((site["width"], site["height"]), abs=1e-9)
     assert re.search(r"^\s*CLASS CORE ;$", block.group(1), re.M)
     assert re.search(rf"^\s*SYMMETRY {site['symmetry']} ;$", block.group(1), re.M)
+
+
+# Metal2 inner nets under OBS
+
+def obs_rects(body, layer):
+    block = re.search(r"^  OBS\n(.*?)^  END\n", body, re.M | re.S)
+    if not block:
+        return []
+    rects, current = [], None
+    for line in block.group(1).splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            current = words[1]
+        elif words[:1] == ["RECT"] and current == layer:
+            rects.append(tuple(float(v) for v in words[1:5]))
+    return rects
+
+
+def test_metal2_under_obs(library):
+    body = macros(library.lef("detff_c_x1"))["detff_c_x1"]
+    drawn = library.region("detff_c_x1", "Metal2")
+    assert not drawn.is_empty()
+    covered = db.Region()
+    for rect in obs_rects(body, "Metal2"):
+        covered.insert(db.Box(*(int(round(v * 1000)) for v in rect)))
+    assert (drawn ^ covered.merged()).is_empty()
+    pins = re.findall(r"^    PORT\n(.*?)^    END\n", body, re.M | re.S)
+    assert pins and all("LAYER Metal1 ;" in pin and "Metal2" not in pin for pin in pins)
+
+
+def test_cells_without_metal2_have_no_metal2_obs(library):
+    body = macros(library.lef("cel2_x1"))["cel2_x1"]
+    assert library.region("cel2_x1", "Metal2").is_empty()
+    assert "Metal2" not in body
+
+
+def test_metal2_net_needs_two_vias(run, cell_copy, tmp_path):
+    folder = cell_copy("fill_x1")
+    edit(folder / "layout.py", "    pass", "    c.metal2_net(2.52, [0.24])")
+    assert "a Metal2 line at y = 2.52 needs two vias or more" in failure(
+        run("build", folder, "--out", tmp_path / "out"))

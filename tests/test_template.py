@@ -64,6 +64,8 @@ GARBLED = [
     ("binary", lambda data: b"\xff\xfe\x00\x81", "not a UTF-8 text file"),
     ("missing section", delete("rails"), "missing key 'rails'"),
     ("missing key", delete("nwell", "overhang"), "nwell: missing key 'overhang'"),
+    ("missing metal2 key", delete("metal2", "endcap"), "metal2: missing key 'endcap'"),
+    ("number for metal2 pad", put("metal2", "metal1_pad", 0.21), "metal2.metal1_pad: expected a pair of numbers"),
     ("unknown section", put("ring_width", None, 0.3), "unknown key 'ring_width'"),
     ("unknown key", put("nwell", "overhand", 0.4), "nwell: unknown key 'overhand'"),
     ("unknown number key", put(7, None, "x"), "unknown key 7"),

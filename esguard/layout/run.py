@@ -2,10 +2,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from esguard.build import lef
-from esguard.build.assemble import build_layout
-from esguard.build.magic import generate_devices
-from esguard.build.sources import load_cell
+from esguard.layout import lef
+from esguard.layout.assemble import build_layout
+from esguard.layout.magic import generate_devices
+from esguard.layout.sources import load_cell
 from esguard.errors import InputError
 
 

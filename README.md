@@ -41,8 +41,9 @@ built yet.
 
 | folder | holds |
 |---|---|
-| `esguard/` | the Python package: the command line, the template, and `build/` (Magic and klayout.db) |
+| `esguard/` | the Python package: the command line, the template, and `layout/` (Magic and klayout.db) |
 | `cells/` | each cell's sources in `cells/NAME/` (`NAME.cdl`, `NAME.v`, `layout.py`), and the row template `cells/template.yaml` |
+| `benches/` | the ngspice benches that `signoff` runs on the extracted cells at every corner |
 | `signoff/` | `esguard.toml`, the locked `esguard.limits.toml`, and the pending list `pending` |
 | `lef/` | the committed LEF views `esguard.lef` and `esg_site.lef` |
 | `doc/` | the reference manual in reStructuredText |
@@ -56,5 +57,6 @@ built yet.
 | `tap_x1` | 2 | 0.96 x 5.46 | 5.24 | well and substrate tie |
 | `fill_x1` | 1 | 0.48 x 5.46 | 2.62 | fill that carries the wells, implants and ring stripes across placement gaps |
 | `cel2_x1` | 15 | 7.20 x 5.46 | 39.31 | improved static C-element of Anti-Interference Low-Power Double-Edge Triggered Flip-Flop Based on C-Elements, Section 3.1 |
+| `detff_c_x1` | 37 | 17.76 x 5.46 | 96.97 | double-edge flip-flop of the same paper, Sections 3.1 to 3.3, with C-element latches LA and LB and a C-element output stage |
 
 Each cell, with the derivation of its schematic, is described on the Cells page of the reference manual.
