@@ -36,21 +36,22 @@ OPEN``. The pytest stage fails when pytest collects no tests (exit 5). The outpu
 Figures
 -------
 
-The figures below were measured by ``make budget`` on a machine with 8 cores (AMD EPYC, ``nproc`` of 8), with
-the stages pinned to 2 of them (``nproc`` of 2 within the run). The library held ``inv_x1``, ``tap_x1``,
-``fill_x1`` and ``cel2_x1``, and the whole run took 42 s.
+The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
+pinned to 2 of them (``nproc`` of 2 within the run). The library held ``inv_x1``, ``tap_x1``, ``fill_x1``,
+``cel2_x1`` and ``detff_c_x1``, the benches ``cel2_truth`` and ``detff_truth`` ran at tt and ss, and the faults
+``cel2_hold_lost`` and ``clk_swap`` were planted. The whole run took 2 min 29 s.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      15         180
-build all cells                             1          180
+set-up                                      26         180
+build all cells                             3          180
 extract and characterise                    not built  1200
 route and stream                            not built  300
-``signoff run``, with faults                15         840
-pytest                                      11         300
+``signoff run``, with faults                88         840
+pytest                                      33         300
 ==========================================  =========  ==========
 
 All stages that exist were within their limits, and ``make budget`` exited with 0. The sign-off ended in
-``SIGNOFF OPEN``, with no Liberty, routed block, benches or planted faults to judge yet, so its figure will grow as
-they are added. The 52 pytest cases passed.
+``SIGNOFF OPEN``, with no Liberty or routed block to judge yet, so its figure will grow as they are added. The
+92 pytest cases passed.
