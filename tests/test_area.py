@@ -53,8 +53,10 @@ def test_outline_area_at_limit(width, within):
     assert (area <= 110) is within
 
 
-def test_outline_area_picks_its_own_macro():
-    text = macro("small_x1", 1.92) + macro("large_x1", 19.2)
+@pytest.mark.parametrize("order", ["small first", "large first"])
+def test_outline_area_picks_its_own_macro(order):
+    macros = [macro("small_x1", 1.92), macro("large_x1", 19.2)]
+    text = "".join(macros if order == "small first" else macros[::-1])
     assert outline_area(text, "small_x1") == pytest.approx(1.92 * 5.46)
     assert outline_area(text, "large_x1") == pytest.approx(19.2 * 5.46)
 
