@@ -161,24 +161,17 @@ class CellBuilder:
             self.poly(x - pad, y - pad, x + pad, y + pad)
             self.contact(x, y)
 
-    def via1(self, x, y):
-        """A Via1 on a vertical Metal1 strap at (x, y), with its Metal1 and Metal2 pads."""
-        m2 = self.template["metal2"]
-        half = m2["via_size"] / 2
-        pad_w, pad_h = m2["metal1_pad"]
-        self.add("Via1", x - half, y - half, x + half, y + half)
-        self.metal1(x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
-        reach = half + m2["endcap"]
-        self.add("Metal2", x - reach, y - m2["width"] / 2, x + reach, y + m2["width"] / 2)
-
     def metal2_net(self, y, xs):
         """A horizontal Metal2 line at y joining vias on the vertical straps at xs."""
         if len(xs) < 2:
             raise InputError(f"{self.name}: a Metal2 line at y = {y} needs two vias or more")
         m2 = self.template["metal2"]
-        reach = m2["via_size"] / 2 + m2["endcap"]
+        half = m2["via_size"] / 2
+        pad_w, pad_h = m2["metal1_pad"]
         for x in xs:
-            self.via1(x, y)
+            self.add("Via1", x - half, y - half, x + half, y + half)
+            self.metal1(x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+        reach = half + m2["endcap"]
         self.add("Metal2", min(xs) - reach, y - m2["width"] / 2, max(xs) + reach, y + m2["width"] / 2)
 
     def tunnel_y(self, track):
