@@ -2,7 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 ESGUARD := $(BIN)/esguard
-CELLS := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1
+CELLS := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1
 CELL_DIRS := $(addprefix cells/,$(CELLS))
 
 .PHONY: all setup cells views docs signoff test budget clean

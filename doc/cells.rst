@@ -2,8 +2,7 @@ Cells
 =====
 
 The cells of this release are drawn on the row template (:doc:`template`), so every cell is 5.46 um high and a
-whole number of 0.48 um sites wide, with guard rings of its own. The DICE latch ``dicelat_x1`` of the first
-release is not drawn yet.
+whole number of 0.48 um sites wide, with guard rings of its own. These are the six cells of the first release.
 
 .. list-table::
    :header-rows: 1
@@ -45,21 +44,29 @@ release is not drawn yet.
      - 96.97
      - C-element double-edge flip-flop, Q takes D at both edges of CLK
      - 46, MN1, MN2, MP1, MP2 and MNA1 to MPB7
+   * - ``dicelat_x1``
+     - 25
+     - 12.00 x 5.46
+     - 65.52
+     - DICE latch, Q follows D while G is high and holds while G is low
+     - 26, MN1 to MP4, MNA1 to MPA4 and six inverters
 
 The schematic of each cell is the hand-written CDL netlist ``cells/NAME/NAME.cdl``, which LVS compares with the
 layout. It is never derived from the layout. Every cell has the supply ports VDD and VSS on the rails.
 
 In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock and
-faults pass on these five cells, and the truth benches ``cel2_truth`` and ``detff_truth`` pass at tt and ss.
-The run ends in ``SIGNOFF OPEN``, with routed, logic, liberty, arcs and spec open on the pending list, because
-the block, the Liberty files, the glitch benches and the DICE latch are not built yet. The spec row
+faults pass on these six cells, and the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` pass
+at tt and ss. The run ends in ``SIGNOFF OPEN``, with routed, logic, liberty, arcs and spec open on the pending
+list, because the block, the Liberty files and the glitch benches are not built yet. The spec row
 ``detff_area`` is open too, because signoff's spec check measures the bounding box of the drawn shapes, with
-the NWell past the cell's sides, and not the cell's outline (see the ``detff_c_x1`` section).
+the NWell past the cell's sides, and not the cell's outline (see the ``detff_c_x1`` section). ``dicelat_area``
+passes even on that bounding box.
 
 Device sizes
 ------------
 
-Every device is ``sg13_lv_nmos`` or ``sg13_lv_pmos`` at L = 0.13 um, with W_n = 0.74 um and W_p = 1.12 um. These
+Every device is ``sg13_lv_nmos`` or ``sg13_lv_pmos`` at L = 0.13 um, with W_n = 0.74 um and W_p = 1.12 um, but
+for the storage devices of ``dicelat_x1`` (see its section). These
 are the widths of the kit's x1 inverter ``sg13g2_inv_1`` in the CDL netlist of the kit's standard-cell library, so
 the cells keep its drive ratio. The series stacks of the C-element are at the same unit sizes, as the series
 devices of the kit's ``sg13g2_nand2_1`` and ``sg13g2_nor2_1`` are. The sizes of the papers are for predictive
@@ -323,3 +330,138 @@ the layout, where LA's in2 strap leaves the CK underpass and takes a via on the 
 then the same circuit and A equals B at every sample. The faults check of the same run caught it with 20
 mismatches at tt and at ss. On the faulted schematic, ``signoff sim signoff/esguard.toml detff_truth
 --schematic`` also gave 20 at both corners, of which 18 are wrong values and 2 are the unreached rows 01 and 10.
+
+dicelat_x1
+----------
+
+``dicelat_x1`` is a latch, transparent while G is high: Q follows D while G is high and keeps the value that D had
+at the fall of G while G is low. Its state is held by the four nodes X1 to X4 of the dual interlocked storage
+cell of Upset Hardened Memory Design for Submicron CMOS Technology (Calin, Nicolaidis and Velazco).
+
+====  =========
+port  direction
+====  =========
+D     input
+G     input
+Q     output
+====  =========
+
+Schematic
+~~~~~~~~~
+
+The PMOS of node Xi is gated by the node before it and its NMOS by the node after it, in the ring X1 X2 X3 X4:
+MP1 on X4 and MN1 on X2, MP2 on X1 and MN2 on X3, MP3 on X2 and MN3 on X4, MP4 on X3 and MN4 on X1. The cell holds
+X1 = X3 and X2 = X4 = NOT X1. A node flipped alone turns on one device of each neighbour and turns off the other,
+so the neighbours keep their values and the flipped node is driven back by its own devices. Two nodes of a pair
+(X1 with X3, or X2 with X4) flipped together flip the cell, which is why those pairs are placed apart.
+
+While G is high, a transmission gate on each node (MNAi on G and MPAi on GB) writes X1 and X3 from DP, a copy of
+D, and X2 and X4 from DN, its complement, so each pair is written together and all four nodes are driven. GB
+comes from the enable inverter MNGB and MPGB. D drives gates only: MNDN and MPDN drive DN from D, and MNDI and
+MPDI drive DI from D, from which MNDP and MPDP drive DP. The output inverter MNQ and MPQ drives Q from X4, which
+holds the complement of D, and touches the storage ring with its gate alone. The cell has 26 transistors.
+
+==============================  ===================================  ========================  ==================
+devices                         function                             W_n / W_p (um)            nets
+==============================  ===================================  ========================  ==================
+MNDN, MPDN                      DN = NOT D                           0.74 / 1.12               D, DN
+MNDI, MPDI                      DI = NOT D                           0.74 / 1.12               D, DI
+MNDP, MPDP                      DP = NOT DI                          0.74 / 1.12               DI, DP
+MNGB, MPGB                      GB = NOT G                           0.74 / 1.12               G, GB
+MNA1 to MPA4                    transmission gates of X1 to X4       0.74 / 1.12               G, GB, DP, DN
+MN1 to MP4                      storage ring                         0.30 / 0.42               X1 to X4
+MNQ, MPQ                        Q = NOT X4                           0.74 / 1.12               X4, Q
+==============================  ===================================  ========================  ==================
+
+The write path and its sizes follow from two runs of the truth walk below on the schematic, in ngspice with the
+kit's models, made while the cell was designed. Their scratch scripts were not kept, so these figures stand as
+design notes and not as results of the project's benches.
+
+* The first form had all devices at 0.74 / 1.12 um and DP driven from DN by one inverter. It failed the walk at
+  every corner: at tt it printed 12 mismatches. When G opened, the storage devices of X2 and X4 held DN down
+  through their gates (to 0.29 V at ss), so DP, taken from DN, never fell and X1 and X3 were not written either.
+* With the storage devices at W_n = 0.30 and W_p = 0.42 um and the DP path driven from D through DI, the walk
+  printed 0 mismatches at ss (1.08 V, 125 C), tt (1.2 V, 25 C), ff (1.32 V, -40 C), sf and fs (1.08 V, at -40 C
+  and 125 C), and still 0 everywhere with the three inverters of DN, DI and DP scaled down to half their widths.
+  With the storage devices at 0.74 / 1.12 um and the same path, the walk passed at full width but failed at every
+  one of these corners except fs at -40 C once those three inverters were scaled to 0.7.
+
+The write wins because each node is driven through a transmission gate of W_n = 0.74 and W_p = 1.12 um, from an
+inverter of the same size, against one storage device: a node falling to 0 through the NMOS of its gate meets a
+storage PMOS of 0.42 um, and a node rising to 1 through the PMOS of its gate meets a storage NMOS of 0.30 um.
+As soon as the pair falling to 0 passes the switching point of the ring, the two storage devices that fought the
+write turn off and the ring completes it. At ss both device types are slow together, so these ratios hold as at
+tt; the corners that move the ratio are sf and fs, which the run above covered. DP does not depend on DN, so the
+fight on DN while the ring flips cannot hold back the write of X1 and X3. The storage widths are close to the
+0.42 um keepers of the kit's ``sg13g2_dlhq_1``.
+
+Layout
+~~~~~~
+
+The cell is 25 sites wide (12.00 um, 65.52 um2). From left to right it holds the DN and DI drivers on one strip;
+then one strip with the enable inverter, the DP driver and the access and storage columns of X1 and X2; the strip
+of X3 and X4; and the output inverter. A node strip has, on each half, the columns access, storage, storage,
+access, with the two storage columns sharing their supply contact. Each node's drain lies between its access
+column and its storage column, which are 0.86 um apart, the least that keeps their two contacts Cnt.b apart, so
+that the drain strap rises between their gate contacts. The storage devices are narrower, so the drain's Activ
+and its Metal1 pad step down to their height beside them. DP's drain lies between its driver and the first access
+column in the same way. DN's strap from the NMOS to the PMOS pad is at the right end of the X3 X4 strip.
+
+Inside a strip, the NMOS gate of one storage column and the drain of the next node meet on a Metal1 link between
+the inner stripes, and a drain meets the PMOS gate of the next storage column on a second link above it. G runs on
+the lower underpass from its pin to the four access columns, and DI on the upper underpass under the G pin to the
+DP driver. X1, X3, X2, X4 and GB cross the strips in Metal2 on horizontal lines at y = 1.44, 1.85, 2.67, 3.15
+and 3.64 um; GB's vias on the PMOS gate pads of the access columns have their Metal1 pads turned along the line.
+DN and DP run in Metal2 over the device zones, at y = 0.545 and 0.955 um on the NMOS pads and 4.66 and 4.25 um
+on the PMOS pads, because only their drivers join their NMOS and PMOS pads. The LEF covers every Metal2 line with
+OBS, and the pins D, G and Q are vertical Metal1 straps at x = 1.02, 2.965 and 10.57 um. The inner-stripe
+contacts are at sites 0, 4, 14 and 24 (``INNER_CONTACT_SITES``), in the two breaks between strips and at the
+ends. X1 to X4, GB, DN, DI and DP are labelled on Metal1 with the schematic's names.
+
+The drain diffusions of X1 and X3, and of X2 and X4, are 2.52 um apart, edge to edge, in each half, so the pairs
+of the critical-pair table are apart by more than the 2.0 um limit; the neighbours' NMOS-to-PMOS spacings are
+larger still. The table gives each spacing as drawn. Each diffusion is the Activ between a node's access gate and
+its storage gate: X1 at x = 4.40 to 5.13 um, X2 at 5.77 to 6.50, X3 at 7.65 to 8.38 and X4 at 9.02 to 9.75, in
+the NMOS zone (y = 0.48 to 1.22 um, and to 0.78 um beside the storage gate) and the PMOS zone (y = 3.86 to
+4.98 um, and from 4.56 um beside the storage gate). The values follow from those coordinates, and a klayout.db
+script run on ``build/gds/dicelat_x1.gds``, which took each node's diffusion as the Activ outside gates that a
+contact under the node's labelled Metal1 reaches, gave the same. The ``pairs`` deck that will measure them comes
+with step 7 of the order of work.
+
+======  ======  =============  =============
+node    node    diffusions     spacing (um)
+======  ======  =============  =============
+X1      X3      NMOS, NMOS     2.52
+X1      X3      PMOS, PMOS     2.52
+X2      X4      NMOS, NMOS     2.52
+X2      X4      PMOS, PMOS     2.52
+X1      X2      NMOS, PMOS     3.00
+X1      X2      PMOS, NMOS     3.00
+X2      X3      NMOS, PMOS     2.88
+X2      X3      PMOS, NMOS     2.88
+X3      X4      NMOS, PMOS     3.00
+X3      X4      PMOS, NMOS     3.00
+X4      X1      NMOS, PMOS     5.27
+X4      X1      PMOS, NMOS     5.27
+======  ======  =============  =============
+
+The spec row ``dicelat_area`` (at most 80 um2) passes in ``signoff run signoff/esguard.toml`` at 78.08 um2, the
+bounding box of all drawn shapes (12.80 by 6.10 um, with the NWell past the sides), and the outline is 65.52 um2.
+The stretch row ``dicelat_area_goal`` (62 um2) is not met, by either measure.
+
+Simulation
+~~~~~~~~~~
+
+The bench ``benches/dicelat_truth.sp`` runs in ``signoff run`` on the extracted netlist at tt and ss, with 80 ps
+edges and 4 fF on Q. One edge of G or of D comes every 4 ns from 1 ns. G opens with D low, D rises and falls
+twice, and G falls with D high; D then toggles three times. G opens with D low, D rises and falls, and G falls
+with D low; D toggles three times again. G then opens with D high and closes 4 ns later, after a write from 0 to
+1, and D toggles three times once more. Q is sampled 1.5 ns after each of the 20 edges, read as 1 above 90% and
+as 0 below 10% of the supply, and compared with D while G is high and with the value at the last fall of G while
+G is low. The bench prints the count of wrong samples as ``mismatches``. ``signoff run signoff/esguard.toml`` gave
+0 at tt and 0 at ss.
+
+The planted fault ``tests/faults/dicelat_q_from_x3.patch`` gives the output inverter X3 in place of X4, in the
+schematic and the layout, where its gate strap leaves X4's Metal2 line and takes a via on X3's. Q is then the
+complement of the right value at every sample. The faults check of the same run caught it with 20 mismatches at
+tt and at ss, and ``signoff run --only drc,lvs`` on a faulted copy passed, so DRC and LVS stay clean under it.

@@ -7,8 +7,8 @@ raised two cases, both against decks that are not built yet. The third review re
 first four cells as built and raised three findings (R10 to R12). The tables below give, for every finding,
 the test or run that is to catch it again, and whether that test exists now or which step of the plan's order
 of work (steps 1 to 11) brings it. Step 1 took the template, ``inv_x1``, ``tap_x1``, ``fill_x1`` and
-``cel2_x1`` through layout and ``signoff run`` in CI. Step 2 draws ``detff_c_x1`` and ``dicelat_x1``, and
-``detff_c_x1`` with its truth benches and the ``clk_swap`` fault is in place now.
+``cel2_x1`` through layout and ``signoff run`` in CI. Step 2 drew ``detff_c_x1`` and ``dicelat_x1``, which are
+in place now with their truth benches and the faults ``clk_swap`` and ``dicelat_q_from_x3``.
 
 First plan
 ----------
@@ -78,7 +78,8 @@ First plan
        ``signoff run signoff/esguard.toml``. With its end contacts alone, no stripe Activ would lie more than
        3.36 um from a contact, within LU.d (6 um), so this cell does not show the failure. The kit DRC of
        ``detff_c_x1`` (37 sites, 17.76 um wide, with inner-stripe contacts at sites 0, 8, 18, 28 and 36)
-       passes in the same check. The DICE latch comes with the rest of step 2.
+       passes in the same check, and so does that of ``dicelat_x1`` (25 sites, 12.00 um wide, with
+       inner-stripe contacts at sites 0, 4, 14 and 24).
    * - R7
      - ``signoff run --only drc`` judges the configured cells instead of the given GDS, and empties
        ``build/signoff/esguard/``
@@ -159,9 +160,11 @@ Third review
      - A cell may join its inner nets with Via1 and horizontal Metal2 where the underpasses are taken. The
        LEF covers that Metal2 with OBS, and pins stay on Metal1.
      - drc and lvs of ``detff_c_x1`` and ``dicelat_x1`` in ``signoff run signoff/esguard.toml``, the test
-       that every Metal2 shape of ``detff_c_x1`` is under OBS in its LEF, and ``routed`` on ``rowtest``
-     - ``detff_c_x1`` carries D, CKB and B in Metal2, and its drc, lvs and lef pass. ``dicelat_x1`` comes
-       with the rest of step 2 and ``routed`` with step 3.
+       that every Metal2 shape of ``detff_c_x1`` and ``dicelat_x1`` is under OBS in its LEF, and ``routed``
+       on ``rowtest``
+     - ``detff_c_x1`` carries D, CKB and B in Metal2, and ``dicelat_x1`` carries X1 to X4 and GB across its
+       strips and DN and DP over its device zones. The drc, lvs and lef checks of both pass. ``routed`` comes
+       with step 3.
    * - R11
      - With latch LA on CKB, LA and LB are the same circuit and A equals B at every sample. Every observed
        (A, B, Q) is then a valid row of Table 1, so a bench that judges Q against the table for the A and B
@@ -179,5 +182,6 @@ Third review
      - The issue that copies the lock adds a pending row for each new row, ``esguard:spec:detff_area``,
        ``esguard:spec:dicelat_area`` and ``esguard:spec:dicelat_truth``, and drops each once it passes.
      - the verdict of ``signoff run signoff/esguard.toml`` in CI
-     - ``detff_area`` passes and its row is dropped. The two ``dicelat`` rows stay until that cell and its
-       bench are built.
+     - ``dicelat_area`` and ``dicelat_truth`` pass and their rows are dropped. ``detff_area`` holds for the
+       outline, but its row stays, with a reason that starts with 'tool:', because signoff's spec check reads
+       the bounding box of the drawn shapes (see the Cells page).

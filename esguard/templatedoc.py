@@ -314,7 +314,9 @@ def second_metal(edges):
         "joins, and the LEF covers the line with OBS, so the router sees it as a blockage. Pins stay on "
         "Metal1. Lines of different nets keep M2.b ("
         f"{number(edges.rule('M2.b'))} um) between them, which the cell's layout chooses. The build draws "
-        "such a net with ``CellBuilder.metal2_net(y, xs)``."
+        "such a net with ``CellBuilder.metal2_net(y, xs)``. A via on a gate-contact pad takes its Metal1 "
+        "pad turned, with the ends along the line, so that it keeps the Metal1 space from the source and "
+        "drain pads below or above it."
     )
     return section("Metal2 nets", paragraph(text), table(("item", "place", "rules kept"), rows))
 

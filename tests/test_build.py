@@ -7,7 +7,7 @@ import pytest
 
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1", "detff_c_x1")
+LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1", "detff_c_x1", "dicelat_x1")
 MACRO = re.compile(r"^MACRO (\S+)\n(.*?)^END \1\n", re.M | re.S)
 SIZE = re.compile(r"^\s*SIZE (\S+) BY (\S+) ;$", re.M)
 
@@ -114,7 +114,7 @@ def test_source_not_text(run, cell_copy, tmp_path, source):
 
 # repeat builds
 
-@pytest.mark.parametrize("cell", ["inv_x1", "detff_c_x1"])
+@pytest.mark.parametrize("cell", ["inv_x1", "detff_c_x1", "dicelat_x1"])
 def test_two_builds_match(build, tmp_path, cell):
     first = build(cell, out=tmp_path / "first")
     second = build(cell, out=tmp_path / "second")
@@ -184,9 +184,10 @@ def obs_rects(body, layer):
     return rects
 
 
-def test_metal2_under_obs(library):
-    body = macros(library.lef("detff_c_x1"))["detff_c_x1"]
-    drawn = library.region("detff_c_x1", "Metal2")
+@pytest.mark.parametrize("cell", ["detff_c_x1", "dicelat_x1"])
+def test_metal2_under_obs(library, cell):
+    body = macros(library.lef(cell))[cell]
+    drawn = library.region(cell, "Metal2")
     assert not drawn.is_empty()
     covered = db.Region()
     for rect in obs_rects(body, "Metal2"):
@@ -207,3 +208,18 @@ def test_metal2_net_needs_two_vias(run, cell_copy, tmp_path):
     edit(folder / "layout.py", "    pass", "    c.metal2_net(2.52, [0.24])")
     assert "a Metal2 line at y = 2.52 needs two vias or more" in failure(
         run("build", folder, "--out", tmp_path / "out"))
+
+
+def test_turned_pad_needs_its_via(run, cell_copy, tmp_path):
+    folder = cell_copy("fill_x1")
+    edit(folder / "layout.py", "    pass", "    c.metal2_net(2.52, [0.12, 0.36], turned=[0.24])")
+    assert "turned pads at [0.24] have no via on the line at y = 2.52" in failure(
+        run("build", folder, "--out", tmp_path / "out"))
+
+
+def test_turned_pad_lies_along_the_line(cell_copy, build_folder):
+    folder = cell_copy("fill_x1")
+    edit(folder / "layout.py", "    pass", "    c.metal2_net(2.52, [0.1, 2.0], turned=[2.0])")
+    built = build_folder(folder)
+    pads = [box for box in built.boxes("fill_x1", "Metal1") if box[1] > 2.3 and box[3] < 2.8]
+    assert pads == [(-0.005, 2.375, 0.205, 2.665), (1.855, 2.415, 2.145, 2.625)]

@@ -44,30 +44,14 @@ DEVICES = devices()
 
 
 def draw(c):
-    rows = c.rows()
     gate_n = c.device("MN1").gate_pad()
     gate_p = c.device("MP1").gate_pad()
     gate_low, gate_high = gate_n[1], gate_p[3]
 
-    def vertical(x, y1, y2):
-        c.metal1(x - HALF, y1, x + HALF, y2)
+    vertical, pads, to_rails, escape = c.strap, c.pads, c.to_rails, c.escape
 
     def gate_strap(x):
         vertical(x, gate_low, gate_high)
-
-    def pads(name, index):
-        return c.device("MN" + name).sd_pad(index), c.device("MP" + name).sd_pad(index)
-
-    def to_rails(name, index):
-        n, p = pads(name, index)
-        c.metal1(n[0], rows["vss"], n[2], n[3])
-        c.metal1(p[0], p[1], p[2], rows["vdd"])
-
-    def escape(x, n, p):
-        """A drain strap from the NMOS pad to the PMOS pad at x, bridged to both pads."""
-        for pad in (n, p):
-            c.metal1(min(pad[0], x - HALF), pad[1], max(pad[2], x + HALF), pad[3])
-        vertical(x, n[1], p[3])
 
     # clock inverters: CKB drain at the left, VSS and VDD shared, CK drain at the right
     inv2 = INV + PITCH

@@ -161,18 +161,49 @@ class CellBuilder:
             self.poly(x - pad, y - pad, x + pad, y + pad)
             self.contact(x, y)
 
-    def metal2_net(self, y, xs):
-        """A horizontal Metal2 line at y joining vias on the vertical straps at xs."""
+    def metal2_net(self, y, xs, turned=()):
+        """A horizontal Metal2 line at y joining vias on the vertical straps at xs.
+
+        The Metal1 pad of a via has its ends above and below the via, or, for the xs also listed in
+        turned, beside it along the line, where a via sits on a gate-contact pad and a taller pad would
+        come too near the source and drain pads."""
         if len(xs) < 2:
             raise InputError(f"{self.name}: a Metal2 line at y = {y} needs two vias or more")
+        stray = [x for x in turned if x not in xs]
+        if stray:
+            raise InputError(f"{self.name}: turned pads at {stray} have no via on the line at y = {y}")
         m2 = self.template["metal2"]
         half = m2["via_size"] / 2
         pad_w, pad_h = m2["metal1_pad"]
         for x in xs:
+            w, h = (pad_h, pad_w) if x in turned else (pad_w, pad_h)
             self.add("Via1", x - half, y - half, x + half, y + half)
-            self.metal1(x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+            self.metal1(x - w / 2, y - h / 2, x + w / 2, y + h / 2)
         reach = half + m2["endcap"]
         self.add("Metal2", min(xs) - reach, y - m2["width"] / 2, max(xs) + reach, y + m2["width"] / 2)
+
+    def strap(self, x, y1, y2):
+        """A vertical Metal1 strap as wide as a contact, centred on x."""
+        half = self.template["contacts"]["size"] / 2
+        self.metal1(x - half, y1, x + half, y2)
+
+    def pads(self, column, index):
+        """The Metal1 pads over the index-th source/drain contacts of devices MN<column> and MP<column>."""
+        return self.device("MN" + column).sd_pad(index), self.device("MP" + column).sd_pad(index)
+
+    def to_rails(self, column, index):
+        """Joins the index-th contacts of column's NMOS to the VSS rail and of its PMOS to the VDD rail."""
+        n, p = self.pads(column, index)
+        rows = self.rows()
+        self.metal1(n[0], rows["vss"], n[2], n[3])
+        self.metal1(p[0], p[1], p[2], rows["vdd"])
+
+    def escape(self, x, n, p):
+        """A drain strap at x from the NMOS pad n to the PMOS pad p, bridged to both pads."""
+        half = self.template["contacts"]["size"] / 2
+        for pad in (n, p):
+            self.metal1(min(pad[0], x - half), pad[1], max(pad[2], x + half), pad[3])
+        self.strap(x, n[1], p[3])
 
     def tunnel_y(self, track):
         return self.template["tunnels"]["tracks"][track]

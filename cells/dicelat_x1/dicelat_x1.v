@@ -1,0 +1,5 @@
+module dicelat_x1 (input D, input G, output reg Q);
+  always @(*)
+    if (G)
+      Q = D;
+endmodule

@@ -58,5 +58,6 @@ built yet.
 | `fill_x1` | 1 | 0.48 x 5.46 | 2.62 | fill that carries the wells, implants and ring stripes across placement gaps |
 | `cel2_x1` | 15 | 7.20 x 5.46 | 39.31 | improved static C-element of Anti-Interference Low-Power Double-Edge Triggered Flip-Flop Based on C-Elements, Section 3.1 |
 | `detff_c_x1` | 37 | 17.76 x 5.46 | 96.97 | double-edge flip-flop of the same paper, Sections 3.1 to 3.3, with C-element latches LA and LB and a C-element output stage |
+| `dicelat_x1` | 25 | 12.00 x 5.46 | 65.52 | DICE latch, transparent while G is high, with its four storage nodes X1 to X4 written in pairs through transmission gates |
 
 Each cell, with the derivation of its schematic, is described on the Cells page of the reference manual.
