@@ -5,9 +5,11 @@ ESGUARD := $(BIN)/esguard
 CELLS := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1
 CELL_DIRS := $(addprefix cells/,$(CELLS))
 
-.PHONY: all setup cells views docs signoff test budget clean
+TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-all: setup cells signoff
+.PHONY: all setup cells views block docs signoff test budget clean
+
+all: setup cells block signoff
 
 setup: $(VENV)/.done
 
@@ -24,8 +26,17 @@ cells: setup
 views: cells
 	cp build/lef/esguard.lef build/lef/esg_site.lef lef/
 
-docs: setup
+# the block rowtest, placed and routed by OpenROAD on the committed LEF and streamed with the cells' GDS
+block: cells
+	openroad -exit -no_init -threads 2 flow/rowtest.tcl > build/block.openroad.log 2>&1 || \
+		{ tail -n 40 build/block.openroad.log; exit 1; }
+	grep '^rowtest:' build/block.openroad.log
+	$(BIN)/python flow/stream.py build/block/rowtest.def build/gds/esguard.gds build/block/rowtest.gds \
+		$(TECH_LEF) lef/esg_site.lef lef/esguard.lef
+
+docs: setup block
 	$(ESGUARD) template-doc --output doc/template.rst
+	$(BIN)/python flow/render.py build/block/rowtest.gds doc/block.png 900 900
 
 signoff: cells
 	signoff run signoff/esguard.toml

@@ -21,13 +21,13 @@ stage                                       make target  limit on 2 cores
 set-up (venv, packages)                     ``setup``    3 min
 build all cells                             ``cells``    3 min
 extract and characterise, two corners       not built    20 min
-route and stream the block                  not built    5 min
+route and stream the block                  ``block``    5 min
 ``signoff run``, with faults                ``signoff``  14 min
 pytest                                      ``test``     5 min
 ==========================================  ===========  ==================
 
 A stage that has no make target yet is reported as not built, never as within its limit. Extraction with
-characterisation and the routed block are not built yet.
+characterisation is not built yet.
 
 The signoff stage fails unless ``signoff run`` exits with 0 and its last line is ``SIGNOFF PASS`` or ``SIGNOFF
 OPEN``. The pytest stage fails when pytest collects no tests (exit 5). The output of each stage is kept in
@@ -38,20 +38,22 @@ Figures
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
 pinned to 2 of them (``nproc`` of 2 within the run). The library held ``inv_x1``, ``tap_x1``, ``fill_x1``,
-``cel2_x1`` and ``detff_c_x1``, the benches ``cel2_truth`` and ``detff_truth`` ran at tt and ss, and the faults
-``cel2_hold_lost`` and ``clk_swap`` were planted. The whole run took 2 min 29 s.
+``cel2_x1``, ``detff_c_x1`` and ``dicelat_x1``, the benches ``cel2_truth``, ``detff_truth`` and
+``dicelat_truth`` ran at tt and ss, the faults ``cel2_hold_lost``, ``clk_swap`` and ``dicelat_q_from_x3`` were
+planted, and the block ``rowtest`` (1002 instances) was placed, routed, streamed and judged by ``routed``. The
+stages took 248 s together.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      26         180
-build all cells                             3          180
+set-up                                      27         180
+build all cells                             4          180
 extract and characterise                    not built  1200
-route and stream                            not built  300
-``signoff run``, with faults                88         840
-pytest                                      33         300
+route and stream                            22         300
+``signoff run``, with faults                149        840
+pytest                                      46         300
 ==========================================  =========  ==========
 
 All stages that exist were within their limits, and ``make budget`` exited with 0. The sign-off ended in
-``SIGNOFF OPEN``, with no Liberty or routed block to judge yet, so its figure will grow as they are added. The
-92 pytest cases passed.
+``SIGNOFF OPEN``, with no Liberty to judge yet, so its figure will grow when characterisation is added; its
+``routed`` check took 67 s of it. The 105 pytest cases passed.

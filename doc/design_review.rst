@@ -8,7 +8,8 @@ first four cells as built and raised three findings (R10 to R12). The tables bel
 the test or run that is to catch it again, and whether that test exists now or which step of the plan's order
 of work (steps 1 to 11) brings it. Step 1 took the template, ``inv_x1``, ``tap_x1``, ``fill_x1`` and
 ``cel2_x1`` through layout and ``signoff run`` in CI. Step 2 drew ``detff_c_x1`` and ``dicelat_x1``, which are
-in place now with their truth benches and the faults ``clk_swap`` and ``dicelat_q_from_x3``.
+in place now with their truth benches and the faults ``clk_swap`` and ``dicelat_q_from_x3``. Step 3 placed and
+routed the block ``rowtest`` (see the Block page).
 
 First plan
 ----------
@@ -40,8 +41,13 @@ First plan
        ``filler_placement`` below full density
      - ``fill_x1`` as a first-release cell, rows with gaps of one and two sites through the kit DRC with and
        without fill, and the ``routed`` check on ``rowtest``
-     - ``fill_x1`` exists now (step 1). The gap rows and the routed block come with step 3, and the gap rows
-       are not run yet.
+     - ``fill_x1`` exists now (step 1), and the routed block is in place (step 3). ``rowtest`` has a gap of one
+       site and one of two sites, made by three fixed inverters in row 6, and ``fill_x1`` closes both; its
+       ``routed`` check passes, with no KLayout DRC violation. The same block with its fill removed
+       (``remove_fillers`` in OpenROAD, streamed by ``flow/stream.py``) was run once through the same check
+       with a scratch configuration. It failed pSD.b at x = 17.52 um in the one-site gap and NW.b at
+       x = 20.16 um in the two-site gap, as well as NW.b, Act.b and NBL.b at gaps that placement left
+       elsewhere. That run is not part of CI.
    * - R3
      - the CI stages add up to the whole 60 minutes on two cores, with no set-up and no margin
      - high
@@ -163,8 +169,9 @@ Third review
        that every Metal2 shape of ``detff_c_x1`` and ``dicelat_x1`` is under OBS in its LEF, and ``routed``
        on ``rowtest``
      - ``detff_c_x1`` carries D, CKB and B in Metal2, and ``dicelat_x1`` carries X1 to X4 and GB across its
-       strips and DN and DP over its device zones. The drc, lvs and lef checks of both pass. ``routed`` comes
-       with step 3.
+       strips and DN and DP over its device zones. The drc, lvs and lef checks of both pass. ``routed`` passes
+       on ``rowtest`` (step 3). OpenROAD reached every pin of the ten DETFFs and ten DICE latches, and
+       ``detailed_route`` left no violation.
    * - R11
      - With latch LA on CKB, LA and LB are the same circuit and A equals B at every sample. Every observed
        (A, B, Q) is then a valid row of Table 1, so a bench that judges Q against the table for the A and B

@@ -9,5 +9,6 @@ cells are drawn on one row template with guard rings of their own.
 
    template
    cells
+   block
    design_review
    budget

@@ -13,7 +13,8 @@ make all
 make test
 ```
 
-`make all` runs the main job. It makes the venv, builds the cells and runs the sign-off. `make test` runs the
+`make all` runs the main job. It makes the venv, builds the cells, places and routes the block `rowtest` with
+OpenROAD (`make block`) and runs the sign-off. `make test` runs the
 tests with pytest, and they must pass. In CI, `.ci/run` runs `make all` and `make test` and prints
 `signoff/pending`.
 
@@ -32,7 +33,7 @@ built yet.
 ## Requirements
 
 - Python 3.11
-- Magic 8.3, netgen and ngspice
+- Magic 8.3, netgen, ngspice and OpenROAD
 - the KLayout Python module (`klayout`, installed into the venv by `make setup`)
 - the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`
 - `signoff`
@@ -44,6 +45,7 @@ built yet.
 | `esguard/` | the Python package: the command line, the template, and `layout/` (Magic and klayout.db) |
 | `cells/` | each cell's sources in `cells/NAME/` (`NAME.cdl`, `NAME.v`, `layout.py`), and the row template `cells/template.yaml` |
 | `benches/` | the ngspice benches that `signoff` runs on the extracted cells at every corner |
+| `flow/` | the block `rowtest`: its netlist, the OpenROAD script, and the KLayout scripts that stream it and render its picture |
 | `signoff/` | `esguard.toml`, the locked `esguard.limits.toml`, and the pending list `pending` |
 | `lef/` | the committed LEF views `esguard.lef` and `esg_site.lef` |
 | `doc/` | the reference manual in reStructuredText |
