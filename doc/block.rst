@@ -9,8 +9,8 @@ stream".
 Netlist
 -------
 
-``flow/rowtest.v`` is written by hand. The library has no logic gates for synthesis, so the netlist is not
-synthesised. It is a chain of ten stages. Stage i:
+``flow/rowtest.v`` is a structural netlist of the library's cells, not synthesised, because the library has no
+logic gates for synthesis. It is a chain of ten stages. Stage i:
 
 * samples its input in a DETFF (``ff``\ i) at both edges of ``clk``;
 * passes the flip-flop's output through a DICE latch (``lat``\ i) that is open while ``g`` is high;

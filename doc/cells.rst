@@ -56,8 +56,9 @@ layout. It is never derived from the layout. Every cell has the supply ports VDD
 
 In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock and
 faults pass on these six cells, and the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` pass
-at tt and ss. The run ends in ``SIGNOFF OPEN``, with routed, logic, liberty, arcs and spec open on the pending
-list, because the block, the Liberty files and the glitch benches are not built yet. The spec row
+at tt and ss, and ``routed`` passes on the block ``rowtest`` (see the Block page). The run ends in
+``SIGNOFF OPEN``, with logic, liberty, arcs and spec open on the pending list, because the Liberty files and the
+glitch benches are not built yet. The spec row
 ``detff_area`` is open too, because signoff's spec check measures the bounding box of the drawn shapes, with
 the NWell past the cell's sides, and not the cell's outline (see the ``detff_c_x1`` section). ``dicelat_area``
 passes even on that bounding box.
@@ -413,7 +414,8 @@ the lower underpass from its pin to the four access columns, and DI on the upper
 DP driver. X1, X3, X2, X4 and GB cross the strips in Metal2 on horizontal lines at y = 1.44, 1.85, 2.67, 3.15
 and 3.64 um; GB's vias on the PMOS gate pads of the access columns have their Metal1 pads turned along the line.
 DN and DP run in Metal2 over the device zones, at y = 0.545 and 0.955 um on the NMOS pads and 4.66 and 4.25 um
-on the PMOS pads, because only their drivers join their NMOS and PMOS pads. The LEF covers every Metal2 line with
+on the PMOS pads, because each joins its NMOS and PMOS pads at one strap only, DP's beside its driver and DN's at
+the end of the X3 X4 strip. The LEF covers every Metal2 line with
 OBS, and the pins D, G and Q are vertical Metal1 straps at x = 1.02, 2.965 and 10.57 um. The inner-stripe
 contacts are at sites 0, 4, 14 and 24 (``INNER_CONTACT_SITES``), in the two breaks between strips and at the
 ends. X1 to X4, GB, DN, DI and DP are labelled on Metal1 with the schematic's names.

@@ -33,8 +33,8 @@ ESCAPE_DN = 0.415
 
 # Metal2 lines. In the middle band: X1, X3, X2, X4 and, on the PMOS gate-contact row, GB, whose enable
 # inverter reaches the first access column on X4's height left of X4's line; G runs on the lower
-# underpass. In the device zones: DN and DP, each on both halves, because only their drivers join the
-# NMOS and PMOS pads of these nets.
+# underpass. In the device zones: DN and DP, each on both halves, because each joins its NMOS and PMOS
+# pads at one strap only, DP's beside its driver and DN's at the end of the X3 X4 strip.
 Y_X1, Y_X3, Y_X2, Y_X4, Y_GB = 1.44, 1.85, 2.67, 3.15, 3.64
 Y_DN_N, Y_DP_N, Y_DP_P, Y_DN_P = 0.545, 0.955, 4.25, 4.66
 
