@@ -1,13 +1,12 @@
 import re
 import runpy
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import LIBRARY, ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1", "detff_c_x1", "dicelat_x1")
+
 MACRO = re.compile(r"^MACRO (\S+)\n(.*?)^END \1\n", re.M | re.S)
 SIZE = re.compile(r"^\s*SIZE (\S+) BY (\S+) ;$", re.M)
 

@@ -199,8 +199,11 @@ def draw(c):
     c.metal2_net(Y_GB, access, turned=access)
 
     # DN and DP in the device zones, on the NMOS and on the PMOS pads
-    dn_xs = [round((pad[0] + pad[2]) / 2, 3) for pad in (pads("DN", 0)[0], pads("A2", 1)[0], pads("A4", 1)[0])]
-    dp_xs = [dp_x, round(sum(pads("A3", 0)[0][0::2]) / 2, 3)]
+    def centre(pad):
+        return round((pad[0] + pad[2]) / 2, 3)
+
+    dn_xs = [centre(pads(column, index)[0]) for column, index in (("DN", 0), ("A2", 1), ("A4", 1))]
+    dp_xs = [dp_x, centre(pads("A3", 0)[0])]
     c.metal2_net(Y_DN_N, dn_xs)
     c.metal2_net(Y_DN_P, dn_xs)
     c.metal2_net(Y_DP_N, dp_xs)
