@@ -4,12 +4,15 @@ BIN := $(VENV)/bin
 ESGUARD := $(BIN)/esguard
 CELLS := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1
 CELL_DIRS := $(addprefix cells/,$(CELLS))
+# cells in the Liberty views; the others go into the Verilog view without delays until they are characterised
+TIMED := inv_x1 tap_x1 fill_x1 cel2_x1
+UNTIMED := $(filter-out $(TIMED),$(CELLS))
 
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-.PHONY: all setup cells views block docs signoff test budget clean
+.PHONY: all setup cells lib views block docs signoff test budget clean
 
-all: setup cells block signoff
+all: setup cells lib block signoff
 
 setup: $(VENV)/.done
 
@@ -22,9 +25,17 @@ $(VENV)/.done: pyproject.toml
 cells: setup
 	$(ESGUARD) build $(CELL_DIRS) --merge
 
+# Liberty at the specification's corners from the netlists that signoff extracts, and the Verilog view
+lib: cells
+	signoff extract signoff/esguard.toml
+	$(ESGUARD) characterize $(addprefix cells/,$(TIMED))
+	$(ESGUARD) verilog $(addprefix cells/,$(TIMED)) --untimed $(addprefix cells/,$(UNTIMED))
+
 # committed views, rebuilt from build/ and compared by signoff's rebuilt check
-views: cells
+views: cells lib
 	cp build/lef/esguard.lef build/lef/esg_site.lef lef/
+	cp build/lib/esguard_typ_1p20V_25C.lib build/lib/esguard_slow_1p08V_125C.lib lib/
+	cp build/verilog/esguard.v verilog/
 
 # the block rowtest, placed and routed by OpenROAD on the committed LEF and streamed with the cells' GDS
 block: cells
@@ -36,6 +47,7 @@ block: cells
 
 docs: setup block
 	$(ESGUARD) template-doc --output doc/template.rst
+	$(ESGUARD) datasheet --output doc/datasheet.inc
 	$(BIN)/python flow/render.py build/block/rowtest.gds doc/block.png 900 900
 
 signoff: cells

@@ -20,14 +20,13 @@ stage                                       make target  limit on 2 cores
 ==========================================  ===========  ==================
 set-up (venv, packages)                     ``setup``    3 min
 build all cells                             ``cells``    3 min
-extract and characterise, two corners       not built    20 min
+extract and characterise, two corners       ``lib``      20 min
 route and stream the block                  ``block``    5 min
 ``signoff run``, with faults                ``signoff``  14 min
 pytest                                      ``test``     5 min
 ==========================================  ===========  ==================
 
-A stage that has no make target yet is reported as not built, never as within its limit. Extraction with
-characterisation is not built yet.
+A stage that has no make target yet is reported as not built, never as within its limit.
 
 The signoff stage fails unless ``signoff run`` exits with 0 and its last line is ``SIGNOFF PASS`` or ``SIGNOFF
 OPEN``. The pytest stage fails when pytest collects no tests (exit 5). The output of each stage is kept in
@@ -38,22 +37,24 @@ Figures
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
 pinned to 2 of them (``nproc`` of 2 within the run). The library held ``inv_x1``, ``tap_x1``, ``fill_x1``,
-``cel2_x1``, ``detff_c_x1`` and ``dicelat_x1``, the benches ``cel2_truth``, ``detff_truth`` and
-``dicelat_truth`` ran at tt and ss, the faults ``cel2_hold_lost``, ``clk_swap`` and ``dicelat_q_from_x3`` were
-planted, and the block ``rowtest`` (1002 instances) was placed, routed, streamed and judged by ``routed``. The
-stages took 248 s together.
+``cel2_x1``, ``detff_c_x1`` and ``dicelat_x1``. ``inv_x1``, ``cel2_x1``, ``tap_x1`` and ``fill_x1`` were
+characterised at tt and ss (24 ngspice decks with 1092 transients), the benches ``cel2_truth``, ``detff_truth``
+and ``dicelat_truth`` ran at tt and ss, the faults ``cel2_hold_lost``, ``clk_swap`` and ``dicelat_q_from_x3``
+were planted, and the block ``rowtest`` (1002 instances) was placed, routed, streamed and judged by ``routed``.
+The stages took 686 s together.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      27         180
+set-up                                      46         180
 build all cells                             4          180
-extract and characterise                    not built  1200
-route and stream                            22         300
-``signoff run``, with faults                149        840
-pytest                                      46         300
+extract and characterise                    339        1200
+route and stream                            23         300
+``signoff run``, with faults                203        840
+pytest                                      71         300
 ==========================================  =========  ==========
 
-All stages that exist were within their limits, and ``make budget`` exited with 0. The sign-off ended in
-``SIGNOFF OPEN``, with no Liberty to judge yet, so its figure will grow when characterisation is added; its
-``routed`` check took 67 s of it. The 105 pytest cases passed.
+All stages were within their limits, and ``make budget`` exited with 0. The characterisation time is mostly
+``cel2_x1``'s eight delay tables, each of 98 transients, which took 68 to 81 s each on one core. The sign-off
+ended in ``SIGNOFF OPEN``, with liberty and arcs open for ``detff_c_x1`` and ``dicelat_x1`` only, and spec open
+for the glitch benches and ``detff_area``. The 149 pytest cases passed.

@@ -54,11 +54,13 @@ whole number of 0.48 um sites wide, with guard rings of its own. These are the s
 The schematic of each cell is the hand-written CDL netlist ``cells/NAME/NAME.cdl``, which LVS compares with the
 layout. It is never derived from the layout. Every cell has the supply ports VDD and VSS on the rails.
 
-In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock and
-faults pass on these six cells, and the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` pass
-at tt and ss, and ``routed`` passes on the block ``rowtest`` (see the Block page). The run ends in
-``SIGNOFF OPEN``, with logic, liberty, arcs and spec open on the pending list, because the Liberty files and the
-glitch benches are not built yet. The spec row
+In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock, logic
+and faults pass on these six cells, the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` pass
+at tt and ss, and ``routed`` passes on the block ``rowtest`` (see the Block page). The checks liberty and arcs
+pass for ``inv_x1``, ``cel2_x1``, ``tap_x1`` and ``fill_x1`` at tt and ss (see the Characterisation page), and
+are open on the pending list for ``detff_c_x1`` and ``dicelat_x1``, which are not characterised yet. The run ends
+in ``SIGNOFF OPEN``, with liberty, arcs and spec open, because those two cells and the glitch benches are not
+built yet. The spec row
 ``detff_area`` is open too, because signoff's spec check measures the bounding box of the drawn shapes, with
 the NWell past the cell's sides, and not the cell's outline (see the ``detff_c_x1`` section). ``dicelat_area``
 passes even on that bounding box.
@@ -467,3 +469,19 @@ The planted fault ``tests/faults/dicelat_q_from_x3.patch`` gives the output inve
 schematic and the layout, where its gate strap leaves X4's Metal2 line and takes a via on X3's. Q is then the
 complement of the right value at every sample. The faults check of the same run caught it with 20 mismatches at
 tt and at ss, and ``signoff run --only drc,lvs`` on a faulted copy passed, so DRC and LVS stay clean under it.
+
+Datasheet
+---------
+
+The table gives the delays and output slews of the characterised cells with a signal arc at one point of their
+tables, an input slew of 0.0966 ns and a load of 0.0234 pF (index 1 of both axes, the entry that the Verilog
+``specify`` delays take), beside the kit's ``sg13g2_inv_1`` at the same point of the kit's Liberty file for the same
+corner. The figures are read from ``lib/esguard_typ_1p20V_25C.lib`` and ``lib/esguard_slow_1p08V_125C.lib`` as
+written by ``make lib`` of this release, and ``esguard datasheet`` writes the table.
+
+.. include:: datasheet.inc
+
+``inv_x1`` has the device sizes of ``sg13g2_inv_1`` and its delays are 6 to 10% shorter at tt and 4 to 8%
+shorter at ss. The kit's tables come from a characterisation whose netlist and settings are not part of the kit,
+so the difference has not been traced. ``cel2_x1`` takes two to two and a half times the delay of the inverter,
+because Q follows the internal node Y through the output inverter and Y is pulled through stacks of two devices.

@@ -9,7 +9,8 @@ the test or run that is to catch it again, and whether that test exists now or w
 of work (steps 1 to 11) brings it. Step 1 took the template, ``inv_x1``, ``tap_x1``, ``fill_x1`` and
 ``cel2_x1`` through layout and ``signoff run`` in CI. Step 2 drew ``detff_c_x1`` and ``dicelat_x1``, which are
 in place now with their truth benches and the faults ``clk_swap`` and ``dicelat_q_from_x3``. Step 3 placed and
-routed the block ``rowtest`` (see the Block page).
+routed the block ``rowtest`` (see the Block page). Step 4 has characterised the cells without a clock into
+Liberty at tt and ss (see the Characterisation page), and ``detff_c_x1`` and ``dicelat_x1`` follow.
 
 First plan
 ----------
@@ -54,7 +55,9 @@ First plan
      - one ngspice process per table, bisection inside the deck, 3 by 3 constraint tables, a run count per
        cell, 10 minutes of margin, and ``make budget`` pinned to two cores
      - the stage times that ``.ci/run`` prints on every run, and ``make budget``
-     - The stage times exist now (step 1). The budget figures are in :doc:`budget`.
+     - The stage times exist now (step 1), and the stage that extracts and characterises is built, with one
+       ngspice process per table and a transient count per cell and corner (step 4). The constraint tables and
+       the bisection come with the sequential cells. The budget figures are in :doc:`budget`.
    * - R4
      - with the keeper of LA removed, node A is on no loop, so ``static`` drops it and exits 0
      - high
@@ -70,7 +73,9 @@ First plan
      - statetables for the C-element and both DETFFs
      - the ``falling_arc_dropped`` fault, which the liberty check must fail, and the liberty check on every
        landing
-     - step 4
+     - ``cel2_x1`` is a statetable in both Liberty files, and OpenSTA and Yosys read them with no complaint in
+       the liberty check. The DETFF's statetable and the ``falling_arc_dropped`` fault come with the sequential
+       cells (step 4).
    * - R6
      - inner ring stripes tied only through the rail contacts fail LU.d and LU.d1 in cells as wide as the
        DETFF

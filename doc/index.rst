@@ -9,6 +9,7 @@ cells are drawn on one row template with guard rings of their own.
 
    template
    cells
+   characterisation
    block
    design_review
    budget

@@ -33,6 +33,24 @@ def cmd_template_doc(args):
     return 0
 
 
+def cmd_characterize(args):
+    from esguard.characterize.run import characterize
+    characterize(args.cells, args.corner or ["tt", "ss"], args.limits, args.extracted, args.lef, args.out, args.jobs)
+    return 0
+
+
+def cmd_verilog(args):
+    from esguard.characterize.verilog import write_verilog
+    write_verilog(args.cells, args.liberty, args.output, args.untimed)
+    return 0
+
+
+def cmd_datasheet(args):
+    from esguard.characterize.datasheet import write_datasheet
+    write_datasheet(args.output)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="esguard")
     parser.add_argument("--template", default="cells/template.yaml")
@@ -47,6 +65,24 @@ def main(argv=None):
     doc.add_argument("--output", default="doc/template.rst")
     doc.add_argument("--template", default=argparse.SUPPRESS)
     doc.set_defaults(run=cmd_template_doc)
+    char = commands.add_parser("characterize", help="characterise cells into Liberty with ngspice")
+    char.add_argument("cells", nargs="+", help="cell folders, each with its char.yaml")
+    char.add_argument("--corner", action="append", help="corner of the limits file (default: tt and ss)")
+    char.add_argument("--limits", default="signoff/esguard.limits.toml")
+    char.add_argument("--extracted", default="build/extracted", help="folder of the netlists from signoff extract")
+    char.add_argument("--lef", default="build/lef", help="folder of the cells' LEF, for their areas")
+    char.add_argument("--out", default="build")
+    char.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at a time (default: every core)")
+    char.set_defaults(run=cmd_characterize)
+    verilog = commands.add_parser("verilog", help="write the library's Verilog models with specify delays")
+    verilog.add_argument("cells", nargs="+", help="cell folders, each with its NAME.v")
+    verilog.add_argument("--liberty", default="build/lib/esguard_typ_1p20V_25C.lib")
+    verilog.add_argument("--untimed", nargs="*", default=[], help="cell folders not characterised yet")
+    verilog.add_argument("--output", default="build/verilog/esguard.v")
+    verilog.set_defaults(run=cmd_verilog)
+    sheet = commands.add_parser("datasheet", help="tabulate the committed Liberty beside the kit's")
+    sheet.add_argument("--output", default="doc/datasheet.inc")
+    sheet.set_defaults(run=cmd_datasheet)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

@@ -1,0 +1,6 @@
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]
+name = "tt"
+process = "tt"
