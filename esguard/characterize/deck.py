@@ -58,7 +58,7 @@ def circuit(spec, ports, netlist, corner, title):
     return lines + [OPTIONS]
 
 
-def _pwl_lines(spec, route, vdd, measured):
+def _pwl_lines(spec, route, vdd):
     """Control lines that build each input's PWL for one route. The last step's edge starts at t0 and lasts rmp,
     earlier steps' edges are centred on t1, t2 and so on and last q."""
     lines = []
@@ -68,7 +68,7 @@ def _pwl_lines(spec, route, vdd, measured):
         for step in range(1, len(levels)):
             if levels[step] == levels[step - 1]:
                 continue
-            if step == route.steps and measured:
+            if step == route.steps:
                 points += [("t0", levels[step - 1]), ("t0 + rmp", levels[step])]
             else:
                 points += [(f"t{step} - q/2", levels[step - 1]), (f"t{step} + q/2", levels[step])]
@@ -85,8 +85,6 @@ def _timing(spec, route, load):
     the last step; rmp is set by the loop. A step that moves an output waits stp, which grows with the load."""
     lines = [f"let stp = {spice_number(SETTLE)} + {load}*{spice_number(SETTLE_PER_FARAD)}",
              f"let q = {spice_number(QUICK)}", f"let t1 = {spice_number(LEAD)}"]
-    if not route.steps:
-        return lines + ["let t0 = 0", "let tend = rmp", "let tstop = tend + 10p"]
     switches = spec.switches(route)
     for step in range(2, route.steps + 1):
         wait = "stp" if switches[step - 2] else spice_number(SETTLE)
@@ -100,7 +98,6 @@ def arc_deck(spec, ports, netlist, corner, limits, arc, edge, slews, loads):
     the measures that follow it."""
     pin, related = node(arc.pin), node(arc.related)
     vdd = corner.vdd
-    sense = "rise" if edge == "rise" else "fall"
     first, second = (limits.lower, limits.upper) if edge == "rise" else (limits.upper, limits.lower)
     lines = circuit(spec, ports, netlist, corner, f"esguard characterize {spec.name} {arc.related} to {arc.pin} "
                     f"{edge} at {corner.name}")
@@ -112,12 +109,12 @@ def arc_deck(spec, ports, netlist, corner, limits, arc, edge, slews, loads):
     for index, route in enumerate(arc.paths[edge]):
         rising_input = route.vectors[-1][spec.inputs.index(arc.related)] == 1
         crossing = limits.input if rising_input else 1 - limits.input
-        lines += _timing(spec, route, "c") + _pwl_lines(spec, route, vdd, measured=True)
+        lines += _timing(spec, route, "c") + _pwl_lines(spec, route, vdd)
         lines += [f"let t50 = t0 + rmp*{spice_number(crossing)}", "tran 5p $&tstop 0 5p",
                   f"echo esguard point {index} $slew $load", "print t0 t50 tend",
-                  f"meas tran tmid when v({pin})={spice_number(limits.output * vdd)} {sense}=1 td=$&t0",
-                  f"meas tran tfirst when v({pin})={spice_number(first * vdd)} {sense}=1 td=$&t0",
-                  f"meas tran tsecond when v({pin})={spice_number(second * vdd)} {sense}=1 td=$&t0",
+                  f"meas tran tmid when v({pin})={spice_number(limits.output * vdd)} {edge}=1 td=$&t0",
+                  f"meas tran tfirst when v({pin})={spice_number(first * vdd)} {edge}=1 td=$&t0",
+                  f"meas tran tsecond when v({pin})={spice_number(second * vdd)} {edge}=1 td=$&t0",
                   "meas tran qdd integ i(vvdd) from=$&t0 to=$&tend", "meas tran idd find i(vvdd) at=$&tend",
                   f"meas tran qin integ i(v{related}) from=$&t0 to=$&tend",
                   f"meas tran iin find i(v{related}) at=$&tend",
@@ -136,7 +133,7 @@ def quiet_deck(spec, ports, netlist, corner, limits, pin, edge, slews, load):
               "let rmp = $slew*" + spice_number(limits.ramp_per_slew)]
     lines += [f"alter c{node(out)} = {spice_number(load)}" for out in spec.outputs]
     for index, route in enumerate(spec.quiet[pin][edge]):
-        lines += _timing(spec, route, spice_number(load)) + _pwl_lines(spec, route, corner.vdd, measured=True)
+        lines += _timing(spec, route, spice_number(load)) + _pwl_lines(spec, route, corner.vdd)
         lines += ["tran 5p $&tstop 0 5p", f"echo esguard point {index} $slew {spice_number(load)}",
                   "print t0 tend", "meas tran qdd integ i(vvdd) from=$&t0 to=$&tend",
                   "meas tran idd find i(vvdd) at=$&tend"]
