@@ -5,7 +5,7 @@ ESGUARD := $(BIN)/esguard
 CELLS := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1
 CELL_DIRS := $(addprefix cells/,$(CELLS))
 # cells in the Liberty views; the others go into the Verilog view without delays until they are characterised
-TIMED := inv_x1 tap_x1 fill_x1 cel2_x1
+TIMED := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1
 UNTIMED := $(filter-out $(TIMED),$(CELLS))
 
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -25,11 +25,13 @@ $(VENV)/.done: pyproject.toml
 cells: setup
 	$(ESGUARD) build $(CELL_DIRS) --merge
 
-# Liberty at the specification's corners from the netlists that signoff extracts, and the Verilog view
+# Liberty at the specification's corners from the netlists that signoff extracts, and the Verilog view;
+# CHARACTERIZE_FLAGS=--reuse reads each table from its run folder where the deck there has not changed
+CHARACTERIZE_FLAGS ?=
 lib: cells
 	signoff extract signoff/esguard.toml
-	$(ESGUARD) characterize $(addprefix cells/,$(TIMED))
-	$(ESGUARD) verilog $(addprefix cells/,$(TIMED)) --untimed $(addprefix cells/,$(UNTIMED))
+	$(ESGUARD) characterize $(CHARACTERIZE_FLAGS) $(addprefix cells/,$(TIMED))
+	$(ESGUARD) verilog $(addprefix cells/,$(TIMED))$(if $(UNTIMED), --untimed $(addprefix cells/,$(UNTIMED)))
 
 # committed views, rebuilt from build/ and compared by signoff's rebuilt check
 views: cells lib

@@ -54,13 +54,11 @@ whole number of 0.48 um sites wide, with guard rings of its own. These are the s
 The schematic of each cell is the hand-written CDL netlist ``cells/NAME/NAME.cdl``, which LVS compares with the
 layout. It is never derived from the layout. Every cell has the supply ports VDD and VSS on the rails.
 
-In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock, logic
-and faults pass on these six cells, the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` pass
-at tt and ss, and ``routed`` passes on the block ``rowtest`` (see the Block page). The checks liberty and arcs
-pass for ``inv_x1``, ``cel2_x1``, ``tap_x1`` and ``fill_x1`` at tt and ss (see the Characterisation page), and
-are open on the pending list for ``detff_c_x1`` and ``dicelat_x1``, which are not characterised yet. The run ends
-in ``SIGNOFF OPEN``, with liberty, arcs and spec open, because those two cells and the glitch benches are not
-built yet. The spec row
+In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock, logic,
+liberty, arcs and faults pass on these six cells at tt and ss (see the Characterisation page for the Liberty
+files), the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` pass at tt and ss, and ``routed``
+passes on the block ``rowtest`` (see the Block page). The run ends in ``SIGNOFF OPEN``, with spec open, because the
+glitch benches are not built yet. The spec row
 ``detff_area`` is open too, because signoff's spec check measures the bounding box of the drawn shapes, with
 the NWell past the cell's sides, and not the cell's outline (see the ``detff_c_x1`` section). ``dicelat_area``
 passes even on that bounding box.
@@ -473,11 +471,14 @@ tt and at ss, and ``signoff run --only drc,lvs`` on a faulted copy passed, so DR
 Datasheet
 ---------
 
-The table gives the delays and output slews of the characterised cells with a signal arc at one point of their
-tables, an input slew of 0.0966 ns and a load of 0.0234 pF (index 1 of both axes, the entry that the Verilog
-``specify`` delays take), beside the kit's ``sg13g2_inv_1`` at the same point of the kit's Liberty file for the same
-corner. The figures are read from ``lib/esguard_typ_1p20V_25C.lib`` and ``lib/esguard_slow_1p08V_125C.lib`` as
-written by ``make lib`` of this release, and ``esguard datasheet`` writes the table.
+The tables give the characterised cells at one point of their tables beside the kit's cells at the same point of
+the kit's Liberty file for the same corner. Delays and output slews are taken at an input slew of 0.0966 ns and a
+load of 0.0234 pF (index 1 of both axes, the entry that the Verilog ``specify`` delays take). Setup and hold are
+taken at a slew of 0.51636 ns on both pins (index 1 of the constraint tables), as the greater of D rising and D
+falling. The clock energy is the clock pin's internal power of one edge at 0.0966 ns with D steady. For the kit's
+cells it is the mean of the groups where D equals Q (and ``RESET_B`` is high). The figures are read from
+``lib/esguard_typ_1p20V_25C.lib`` and ``lib/esguard_slow_1p08V_125C.lib`` as written by ``make lib`` of this
+release, and ``esguard datasheet`` writes the tables.
 
 .. include:: datasheet.inc
 
@@ -485,3 +486,12 @@ written by ``make lib`` of this release, and ``esguard datasheet`` writes the ta
 shorter at ss. The kit's tables come from a characterisation whose netlist and settings are not part of the kit,
 so the difference has not been traced. ``cel2_x1`` takes two to two and a half times the delay of the inverter,
 because Q follows the internal node Y through the output inverter and Y is pulled through stacks of two devices.
+
+``detff_c_x1`` samples D at both clock edges, so at equal data rate it runs at half the clock of
+``sg13g2_dfrbp_1``. Its clock-to-Q is 527 to 600 ps at tt, about twice the kit flip-flop's, because after the two
+clock inverters Q passes through two C-element stages, the latch and the output stage, each of them a stack of two
+devices followed by an inverter. Its setup is shorter than the kit flip-flop's, but its hold is 623 to 649 ps at tt against the kit's
+-94 ps. D must stay until the latch that the clock edge closes has switched, because a C-element latch holds by
+disagreement of its inputs, so a D that turns back before the latch output has moved cancels the capture. The
+``dicelat_x1`` hold is negative (-288 ps at tt), because D reaches the transmission gates through one or two
+inverters, and its setup of 556 ps is longer than its D to Q delay of 293 to 312 ps.

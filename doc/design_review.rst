@@ -9,8 +9,8 @@ the test or run that is to catch it again, and whether that test exists now or w
 of work (steps 1 to 11) brings it. Step 1 took the template, ``inv_x1``, ``tap_x1``, ``fill_x1`` and
 ``cel2_x1`` through layout and ``signoff run`` in CI. Step 2 drew ``detff_c_x1`` and ``dicelat_x1``, which are
 in place now with their truth benches and the faults ``clk_swap`` and ``dicelat_q_from_x3``. Step 3 placed and
-routed the block ``rowtest`` (see the Block page). Step 4 has characterised the cells without a clock into
-Liberty at tt and ss (see the Characterisation page), and ``detff_c_x1`` and ``dicelat_x1`` follow.
+routed the block ``rowtest`` (see the Block page). Step 4 has characterised all six cells into Liberty at tt and
+ss, with arcs at both clock edges of ``detff_c_x1`` (see the Characterisation page).
 
 First plan
 ----------
@@ -56,8 +56,8 @@ First plan
        cell, 10 minutes of margin, and ``make budget`` pinned to two cores
      - the stage times that ``.ci/run`` prints on every run, and ``make budget``
      - The stage times exist now (step 1), and the stage that extracts and characterises is built, with one
-       ngspice process per table and a transient count per cell and corner (step 4). The constraint tables and
-       the bisection come with the sequential cells. The budget figures are in :doc:`budget`.
+       ngspice process per table, 3 by 3 constraint tables bisected inside their deck, and a transient count per
+       cell and corner (step 4). The budget figures are in :doc:`budget`.
    * - R4
      - with the keeper of LA removed, node A is on no loop, so ``static`` drops it and exits 0
      - high
@@ -73,9 +73,9 @@ First plan
      - statetables for the C-element and both DETFFs
      - the ``falling_arc_dropped`` fault, which the liberty check must fail, and the liberty check on every
        landing
-     - ``cel2_x1`` is a statetable in both Liberty files, and OpenSTA and Yosys read them with no complaint in
-       the liberty check. The DETFF's statetable and the ``falling_arc_dropped`` fault come with the sequential
-       cells (step 4).
+     - ``cel2_x1`` and ``detff_c_x1`` are statetables in both Liberty files, and OpenSTA and Yosys read them
+       with no complaint in the liberty check. The ``falling_arc_dropped`` fault is caught by the liberty check
+       (``detff_c_x1/tt/complete``: CLK fall to Q rise and CLK fall to Q fall are missing).
    * - R6
      - inner ring stripes tied only through the rail contacts fail LU.d and LU.d1 in cells as wide as the
        DETFF

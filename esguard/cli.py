@@ -35,7 +35,8 @@ def cmd_template_doc(args):
 
 def cmd_characterize(args):
     from esguard.characterize.run import characterize
-    characterize(args.cells, args.corner or ["tt", "ss"], args.limits, args.extracted, args.lef, args.out, args.jobs)
+    characterize(args.cells, args.corner or ["tt", "ss"], args.limits, args.extracted, args.lef, args.out, args.jobs,
+                 reuse=args.reuse)
     return 0
 
 
@@ -73,6 +74,8 @@ def main(argv=None):
     char.add_argument("--lef", default="build/lef", help="folder of the cells' LEF, for their areas")
     char.add_argument("--out", default="build")
     char.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at a time (default: every core)")
+    char.add_argument("--reuse", action="store_true",
+                      help="read a table from its run folder where the deck there is the same and its log complete")
     char.set_defaults(run=cmd_characterize)
     verilog = commands.add_parser("verilog", help="write the library's Verilog models with specify delays")
     verilog.add_argument("cells", nargs="+", help="cell folders, each with its NAME.v")

@@ -1,5 +1,8 @@
+import importlib.util
 import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import ROOT, esguard
-from esguard.characterize import run, tables
+from esguard.characterize import cellspec, libwrite, run, tables, verilog
 from esguard.characterize.cellspec import load_cell
 from esguard.errors import InputError
 
@@ -21,7 +24,9 @@ HEADER = ("capacitive_load_unit", "current_unit", "leakage_power_unit", "pulling
           "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
           "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
           "nom_voltage", "nom_temperature")
-SPECIFY = re.compile(r"\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);")
+SPECIFY = re.compile(r"\((?:(posedge|negedge) )?(\w+) => \(?(\w+)(?: \+: \w+\))?\) = \(([^,]+), ([^)]+)\);")
+SETUPHOLD = re.compile(r"\$setuphold\((posedge|negedge) (\w+), (\w+), ([^,]+), ([^)]+)\);")
+FAULTS = ROOT / "tests" / "faults"
 
 
 def text(value):
@@ -85,7 +90,7 @@ def test_ngspice_error(tmp_path):
 def test_measure_never_triggered(tmp_path):
     stale(tmp_path)
     message = failure(characterize(tmp_path, "--extracted", CASES / "undriven"), tmp_path)
-    assert re.search(r"measure \w+ never triggered in .*A_Y_rise", message), message
+    assert re.search(r"measure \w+ never triggered in .*A_Y_combinational_rise", message), message
 
 
 @pytest.mark.parametrize("limits, corner, expected", [
@@ -122,15 +127,16 @@ def test_assemble_takes_greater_route_per_entry():
     greater = np.array([[2.0, 0.0], [4.0, 3.0]])
 
     # two routes for every arc edge and quiet edge
-    found = {("leakage", ("leakage",)): [("!A&!B&!Q", 5e-12)]}
+    found = {("leakage", ("leakage", str(index))): (f"state{index}", 5e-12) for index in range(len(spec.leakage))}
     for arc in spec.arcs:
         for edge in arc.paths:
-            found["arc", (arc.related, arc.pin, edge)] = {
+            found["arc", (*arc.key, edge)] = {
                 "delay": [first * 1e-9, second * 1e-9], "slew": [second * 1e-9, first * 1e-9],
                 "energy": [first * 1e-12, second * 1e-12], "charge": [first * 1e-12, second * 1e-12]}
     for pin in spec.quiet:
         for edge in ("rise", "fall"):
-            found["quiet", (pin, edge)] = [np.array([2.0, 1.0]) * 1e-12, np.array([1.0, 3.0]) * 1e-12]
+            found["quiet", (pin, edge)] = {"energy": [np.array([2.0, 1.0]) * 1e-12, np.array([1.0, 3.0]) * 1e-12],
+                                           "charge": [np.array([0.5, 0.5]) * 1e-12, np.array([0.5, 0.5]) * 1e-12]}
 
     result = run.assemble(spec, found, 1.0)
     for measured in result["arcs"].values():
@@ -142,26 +148,76 @@ def test_assemble_takes_greater_route_per_entry():
             np.testing.assert_allclose(energy, [2.0, 3.0])
     for rise, fall in result["capacitance"].values():
         assert rise == pytest.approx(4.0) and fall == pytest.approx(4.0)
-    assert result["leakage"] == [("!A&!B&!Q", pytest.approx(5.0))]
+    assert result["leakage"][0] == ("state0", pytest.approx(5.0))
 
 
 # verilog specify against the typical Liberty
 
 def test_specify_follows_liberty(typical):
-    verilog = (ROOT / "verilog" / "esguard.v").read_text()
-    specified = {}
-    for name, body in re.findall(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", verilog, re.S):
-        for related, pin, rise, fall in SPECIFY.findall(body):
-            specified[name, related, pin] = (float(rise), float(fall))
-    assert len(specified) == len(re.findall(r"=>", verilog))
+    verilog_text = (ROOT / "verilog" / "esguard.v").read_text()
+    paths, checks = {}, {}
+    kinds = {None: "combinational", "posedge": "rising_edge", "negedge": "falling_edge"}
+    edges = {"posedge": "rising", "negedge": "falling"}
+    for name, body in re.findall(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", verilog_text, re.S):
+        for edge, related, pin, rise, fall in SPECIFY.findall(body):
+            paths[name, related, pin, kinds[edge or None]] = (float(rise), float(fall))
+        for edge, related, pin, setup, hold in SETUPHOLD.findall(body):
+            checks[name, related, pin, edges[edge]] = {"setup": float(setup), "hold": float(hold)}
+    assert len(paths) == len(re.findall(r"=>", verilog_text))
+    assert len(checks) == verilog_text.count("$setuphold")
 
-    arcs = {}
+    # arcs and checks of the liberty
+    arcs, limits = {}, {}
     for group in typical.get_groups("cell"):
         for pin in group.get_groups("pin"):
             for timing in pin.get_groups("timing"):
+                kind = text(timing["timing_type"])
                 key = (group.args[0], text(timing["related_pin"]), pin.args[0])
-                arcs[key] = tuple(entry(timing.get_groups(f"cell_{edge}")[0], 1, 1) for edge in ("rise", "fall"))
-    assert arcs and specified == arcs
+                if kind in kinds.values():
+                    arcs[(*key, kind)] = tuple(entry(timing.get_groups(f"cell_{edge}")[0], 1, 1)
+                                               for edge in ("rise", "fall"))
+                elif kind != "min_pulse_width":
+                    check, clock = kind.split("_")
+                    limits.setdefault((*key, clock), {})[check] = max(
+                        entry(timing.get_groups(f"{edge}_constraint")[0], 1, 1) for edge in ("rise", "fall"))
+    assert {edge for *_, edge in arcs} == set(kinds.values())
+    assert {edge for *_, edge in limits} == set(edges.values())
+    assert paths == arcs and checks == limits
+
+
+CHECKS = """library (checks) {
+  cell (flop) {
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          values ("0, 0, 0", "0, 0.3, 0", "0, 0, 0");
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          values ("0, 0, 0", "0, 0.2, 0", "0, 0, 0");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          values ("0, 0, 0", "0, -0.2, 0", "0, 0, 0");
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          values ("0, 0, 0", "0, -0.1, 0", "0, 0, 0");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_timing_checks_take_greater():
+    found = verilog.timing_checks(parse_liberty(CHECKS), "flop")
+    assert found == [("D", "CLK", "setup", "rising", 0.3), ("D", "CLK", "hold", "rising", -0.1)]
 
 
 # header against the kit
@@ -217,6 +273,53 @@ def test_physical_cells(typical, name):
     assert [(child.group_name, child.args) for child in group.groups] == [("pg_pin", ["VDD"]), ("pg_pin", ["VSS"])]
 
 
+DELAY = {name: ("TIMING_DELAY_7x7ds1", [7] * 7) for name in ("cell_rise", "cell_fall", "rise_transition",
+                                                               "fall_transition")}
+CHECK = {name: ("CONSTRAINT_3x3", [3, 3, 3]) for name in ("rise_constraint", "fall_constraint")}
+PULSE = ("mpw_CONSTRAINT_3x1", [3])
+
+
+def timings(group, name):
+    """{(related pin, timing type): {table: (template, entries of each row)}} of one pin."""
+    found = {}
+    for timing in group.get_groups("pin", name)[0].get_groups("timing"):
+        key = (text(timing["related_pin"]), text(timing["timing_type"]))
+        assert key not in found, key
+        found[key] = {table.group_name: (str(table.args[0]), [len(row.value.split(",")) for row in table["values"]])
+                      for table in timing.groups}
+    return found
+
+
+def test_detff_groups(typical):
+    group = cell(typical, "detff_c_x1")
+    statetable = group.get_groups("statetable")
+    assert len(statetable) == 1 and [argument.value for argument in statetable[0].args] == ["CLK D", "IQ"]
+    rows = [tuple(part.strip() for part in row.split(":")) for row in statetable[0]["table"].value.split(",")]
+    assert sorted(rows) == sorted([("R L", "-", "L"), ("R H", "-", "H"), ("F L", "-", "L"), ("F H", "-", "H"),
+                                   ("L -", "-", "N"), ("H -", "-", "N")])
+
+    assert text(group.get_groups("pin", "Q")[0]["function"]) == "IQ"
+    assert timings(group, "Q") == {("CLK", "rising_edge"): DELAY, ("CLK", "falling_edge"): DELAY}
+    assert timings(group, "D") == {("CLK", kind): CHECK for kind in ("setup_rising", "hold_rising", "setup_falling",
+                                                                       "hold_falling")}
+    assert text(group.get_groups("pin", "CLK")[0]["clock"]) == "true"
+    assert timings(group, "CLK") == {("CLK", "min_pulse_width"): {"rise_constraint": PULSE, "fall_constraint": PULSE}}
+
+
+def test_dicelat_groups(typical):
+    group = cell(typical, "dicelat_x1")
+    assert not group.get_groups("statetable")
+    latch = group.get_groups("latch")
+    assert len(latch) == 1 and latch[0].args == ["IQ", "IQN"]
+    assert (text(latch[0]["enable"]), text(latch[0]["data_in"])) == ("G", "D")
+
+    assert text(group.get_groups("pin", "Q")[0]["function"]) == "IQ"
+    assert timings(group, "Q") == {("G", "rising_edge"): DELAY, ("D", "combinational"): DELAY}
+    assert timings(group, "D") == {("G", "setup_falling"): CHECK, ("G", "hold_falling"): CHECK}
+    assert text(group.get_groups("pin", "G")[0]["clock"]) == "true"
+    assert timings(group, "G") == {("G", "min_pulse_width"): {"rise_constraint": PULSE}}
+
+
 # cell spec checks
 
 @pytest.mark.parametrize("case, expected", [
@@ -236,8 +339,47 @@ def test_malformed_function_refused():
 
 
 def test_library_specs_load():
-    for name in ("inv_x1", "cel2_x1", "tap_x1", "fill_x1"):
+    for name in ("inv_x1", "cel2_x1", "tap_x1", "fill_x1", "detff_c_x1", "dicelat_x1"):
         assert load_cell(ROOT / "cells" / name).name == name
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("setup_order", "constraint 1 rise: the last two steps of '00/0 a=0 ya=1 b=0 yb=1 yq=1 10 11' must be D up "
+                    "then CLK up"),
+    ("edge_down", "arc 1 rise: the last step of '10/0 a=0 ya=1 b=0 yb=1 yq=1 11 01' must move CLK alone, up"),
+    ("mixed_starts", "arc 1 rise: the routes of one table must start from the same stored level"),
+    ("leakage_twice", "leakage route '10/0 a=0 ya=1 b=0 yb=1 yq=1 00' ends in the state of an earlier one"),
+    ("unknown_constraint", "constraint 4: expected type (setup_rising, hold_rising, setup_falling, hold_falling or "
+                           "min_pulse_width)"),
+])
+def test_sequential_spec_refused(case, expected):
+    with pytest.raises(InputError, match=re.escape(expected)):
+        load_cell(CASES / "specs" / case)
+
+
+# sequential walks
+
+@pytest.mark.parametrize("name, route, levels", [
+    ("detff_c_x1", "00/0 01 11", [0, 0, 1]),
+    ("detff_c_x1", "10/0 11 01", [0, 0, 1]),
+    ("detff_c_x1", "00 10", [None, 0]),
+    ("dicelat_x1", "01 00 10 11", [0, 0, 0, 1]),
+])
+def test_sequential_walk(name, route, levels):
+    spec = load_cell(ROOT / "cells" / name)
+    assert [found["Q"] for found in spec.walk(cellspec._route(route, spec.inputs, name))] == levels
+
+
+def test_route_parsing():
+    route = cellspec._route("00/1 a=0 yb=1 01", ["CLK", "D"], "test")
+    assert route.start == 1 and route.nodes == (("a", 0), ("yb", 1))
+    assert route.vectors == ((0, 0), (0, 1))
+
+
+@pytest.mark.parametrize("route", ["00/0 a=2 01", "00/0 YQ=1 01"])
+def test_bad_nodeset_refused(route):
+    with pytest.raises(InputError, match=re.escape(route)):
+        cellspec._route(route, ["CLK", "D"], "test")
 
 
 # settle and hold limits, on printed ngspice values
@@ -257,8 +399,8 @@ def test_settled_within_limit(vstart, vend):
     found = rise_tables(vstart, vend)
     assert found["delay"][0][0, 0] == pytest.approx(0.05e-9)
     assert found["slew"][0][0, 0] == pytest.approx(0.04e-9)
-    # 2 fJ from VDD, less 1 fF times 1 V squared for the rising load
-    assert found["energy"][0][0, 0] == pytest.approx(2e-15 - 1e-10 * 2e-9 - 1e-15)
+    # 2 fJ from VDD, with what the load still draws after the run, less 1 fF times 1 V squared for the load
+    assert found["energy"][0][0, 0] == pytest.approx(2e-15 + 1e-15 * (1.0 - vend) - 1e-15)
 
 
 @pytest.mark.parametrize("vstart, vend, expected", [(0.021, 1.0, "before the measured edge"),
@@ -271,29 +413,119 @@ def test_settled_past_limit(vstart, vend, expected):
 
 @pytest.mark.parametrize("low, high, moves", [(0.0, 0.49, False), (0.0, 0.51, True)])
 def test_quiet_output_swing(low, high, moves):
-    text = ("esguard point 0 1e-10 1e-15\nt0 = 1e-9\ntend = 3e-9\nqdd = -1e-15\nidd = 0\n"
+    text = ("esguard point 0 1e-10 1e-15\nt0 = 1e-9\ntend = 3e-9\nqdd = -1e-15\nidd = 0\nqin = -2e-16\niin = 0\n"
             f"vlow_q = {low}\nvhigh_q = {high}\n")
     if moves:
         with pytest.raises(InputError, match="switches the output"):
             tables.quiet_tables(text, [0], ["Q"], 1.0, ["1e-10"], "1e-15")
     else:
-        assert tables.quiet_tables(text, [0], ["Q"], 1.0, ["1e-10"], "1e-15")[0][0] == pytest.approx(1e-15)
+        found = tables.quiet_tables(text, [0], ["Q"], 1.0, ["1e-10"], "1e-15")
+        assert found["energy"][0][0] == pytest.approx(1e-15) and found["charge"][0][0] == pytest.approx(2e-16)
 
 
 @pytest.mark.parametrize("volts, held", [(1.178, True), (1.17, False)])
 def test_leakage_state_held(volts, held):
     spec = load_cell(ROOT / "cells" / "inv_x1")
-    text = ("esguard point 0 0 0\nidd = -1e-11\niin_a = 0\nvend_y = {}\n"
-            "esguard point 1 0 0\nidd = -2e-11\niin_a = -1e-12\nvend_y = 0\n").format(volts)
+    text = f"esguard point 0 0 0\nidd = -1e-11\niin_a = 0\nvend_y = {volts}\n"
     if held:
-        states = tables.leakage_states(text, spec, 1.2)
-        assert states == [("!A&Y", pytest.approx(1.2e-11)), ("A&!Y", pytest.approx(1.2 * 2e-11 + 1.2e-12))]
+        assert tables.leakage_state(text, spec, 1.2, 0) == ("!A&Y", pytest.approx(1.2e-11))
     else:
         with pytest.raises(InputError, match="stands at 1.170 V"):
-            tables.leakage_states(text, spec, 1.2)
+            tables.leakage_state(text, spec, 1.2, 0)
+
+
+def test_leakage_counts_inputs():
+    spec = load_cell(ROOT / "cells" / "inv_x1")
+    text = "esguard point 1 0 0\nidd = -2e-11\niin_a = -1e-12\nvend_y = 0\n"
+    assert tables.leakage_state(text, spec, 1.2, 1) == ("A&!Y", pytest.approx(1.2 * 2e-11 + 1.2e-12))
 
 
 def test_missing_measure_refused():
     text = arc_log(0.0, 1.0).replace("vend = ", "vother = ")
     with pytest.raises(InputError, match="printed no vend"):
         tables.arc_tables(text, [0], 1.0, "rise", [1e-10], [1e-15], ["1e-10"], ["1e-15"])
+
+
+# constraint tables, on printed ngspice values
+
+FIRST, SECOND = ["1e-11", "5e-10"], ["2e-11", "6e-10"]
+
+
+def constraint_log(points):
+    """The printed points, each of (first slew, second slew, found, tcqref, runs, bracketed)."""
+    return "".join(f"esguard point 0 {first} {second}\nfound = {found}\nlo = 0\ntcqref = {tcqref}\nruns = {runs}\n"
+                   f"bracketed = {bracketed}\n" for first, second, found, tcqref, runs, bracketed in points)
+
+
+def test_constraint_grid_order():
+    log = constraint_log([("5e-10", "2e-11", 3e-10, 1e-9, 4, 1), ("1e-11", "6e-10", 2e-10, 1e-9, 8, 1),
+                          ("1e-11", "2e-11", 1e-10, 1e-9, 12, 1), ("5e-10", "6e-10", 4e-10, 1e-9, 16, 1)])
+    grid, _ = tables.constraint_table(log, FIRST, SECOND)
+    np.testing.assert_allclose(grid, [[1e-10, 2e-10], [3e-10, 4e-10]])
+
+
+@pytest.mark.parametrize("tcqref, bracketed, expected", [
+    (1e-9, 0, "no interval that works next to one that fails at slews 1e-11 and 2e-11"),
+    (-1, 1, "does not work even at a long interval at slews 1e-11 and 2e-11"),
+])
+def test_constraint_point_refused(tcqref, bracketed, expected):
+    log = constraint_log([("1e-11", "2e-11", 1e-10, tcqref, 10, bracketed)])
+    with pytest.raises(InputError, match=re.escape(expected)):
+        tables.constraint_table(log, FIRST[:1], SECOND[:1])
+
+
+@pytest.mark.parametrize("runs", [[10, 25, 17, 30], [10, 30, 17, 25]])
+def test_constraint_transients(runs):
+    points = [(first, second) for first in FIRST for second in SECOND]
+    log = constraint_log([(*point, 1e-10, 1e-9, count, 1) for point, count in zip(points, runs)])
+    assert tables.constraint_table(log, FIRST, SECOND)[1] == 30
+
+
+# planted falling arc fault
+
+FALLING_PATCH = FAULTS / "falling_arc_dropped.patch"
+RISING = {("Q", "rising_edge"), ("D", "setup_rising"), ("D", "hold_rising"), ("CLK", "min_pulse_width")}
+FALLING = {("Q", "falling_edge"), ("D", "setup_falling"), ("D", "hold_falling")}
+
+
+def detff_result(spec):
+    """Measured figures in the shapes that run.assemble gives."""
+    delays = {"delay": np.full((7, 7), 0.5), "slew": np.full((7, 7), 0.2), "energy": np.full((7, 7), 0.01)}
+    constraints = {constraint.key: {edge: np.full((3, 1) if constraint.type == "min_pulse_width" else (3, 3), 0.1)
+                                    for edge in constraint.routes} for constraint in spec.constraints}
+    return {"arcs": {arc.key: {edge: delays for edge in arc.paths} for arc in spec.arcs},
+            "constraints": constraints,
+            "quiet": {pin: {"rise": np.full(7, 0.01), "fall": np.full(7, 0.01)} for pin in spec.quiet},
+            "capacitance": {pin: (0.004, 0.005) for pin in spec.inputs},
+            "leakage": [("!CLK&!D&!Q", 760.0), ("CLK&D&Q", 860.0)]}
+
+
+def written_timing(module):
+    """(pin, timing type) of every timing group that the module's cell_group writes for detff_c_x1."""
+    spec = load_cell(ROOT / "cells" / "detff_c_x1")
+    axes = [list(np.linspace(0.02, 2.5, 7)), list(np.linspace(0.001, 0.3, 7))]
+    group = module.cell_group(spec, 97.0, detff_result(spec), axes, axes, run.CONSTRAINT_INDEX)
+    return {(pin.args[0], text(timing["timing_type"])) for pin in group.get_groups("pin")
+            for timing in pin.get_groups("timing")}
+
+
+def test_falling_arc_patch_applies():
+    assert FALLING_PATCH.read_text().startswith("Deliberate test bug:")
+    done = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(FALLING_PATCH)], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert not re.search(r"offset|fuzz", done.stdout + done.stderr, re.I), done.stdout
+
+
+def test_falling_arc_patch_drops_falling(tmp_path):
+    shutil.copytree(ROOT / "esguard", tmp_path / "esguard", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "-i", str(FALLING_PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # patched libwrite
+    found = importlib.util.spec_from_file_location("patched_libwrite",
+                                                   tmp_path / "esguard" / "characterize" / "libwrite.py")
+    patched = importlib.util.module_from_spec(found)
+    found.loader.exec_module(patched)
+    assert written_timing(patched) == RISING
+    assert written_timing(libwrite) == RISING | FALLING

@@ -3,7 +3,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from esguard.characterize.corner import kit_libraries
-from esguard.characterize.verilog import LOAD_INDEX, SLEW_INDEX, read_liberty, table_entry
+from esguard.characterize.verilog import CONSTRAINT_INDEX, LOAD_INDEX, SLEW_INDEX, read_liberty, table_entry
 from esguard.errors import InputError
 
 
@@ -11,6 +11,11 @@ CORNERS = (("tt", "lib/esguard_typ_1p20V_25C.lib", "sg13g2_stdcell_typ_1p20V_25C
            ("ss", "lib/esguard_slow_1p08V_125C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"))
 ROWS = (("inv_x1", "A", "Y"), ("cel2_x1", "A", "Q"), ("cel2_x1", "B", "Q"))
 KIT_ROWS = (("sg13g2_inv_1", "A", "Y"),)
+# sequential cells: (cell, clock pin, data pin); the kit's clock energy is the mean of its groups where D equals Q
+SEQUENTIAL = (("detff_c_x1", "CLK", "D"), ("dicelat_x1", "G", "D"))
+KIT_SEQUENTIAL = (("sg13g2_dfrbp_1", "CLK", "D"), ("sg13g2_dlhq_1", "GATE", "D"))
+KIT_CLOCK_WHEN = {"sg13g2_dfrbp_1": ("(D * RESET_B * Q * !Q_N)", "(!D * RESET_B * !Q * Q_N)"),
+                  "sg13g2_dlhq_1": ("(!D * !Q)",)}
 
 
 def _kit_cells(path, names):
@@ -43,6 +48,50 @@ def _entries(library, cell, related, pin):
     return values
 
 
+def _text(value):
+    return str(value).strip('"')
+
+
+def _pin(cell, name):
+    found = [group for group in cell.get_groups("pin") if group.args == [name]]
+    if len(found) != 1:
+        raise InputError(f"{cell.args[0]} has no pin {name}")
+    return found[0]
+
+
+def _sequential(library, name, clock, data):
+    """{clock edge: [clock to Q rise, fall, setup, hold (ps), clock energy of the edge (fJ)]}, None where the cell
+    has no such entry at that edge."""
+    cells = [group for group in library.get_groups("cell") if group.args == [name]]
+    if len(cells) != 1:
+        raise InputError(f"no cell {name}")
+    found = {edge: [None] * 5 for edge in ("rising", "falling")}
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind, related = _text(timing.get("timing_type", "")), _text(timing.get("related_pin", ""))
+            if related != clock:
+                continue
+            if kind in ("rising_edge", "falling_edge") and pin.args[0] == "Q":
+                edge = kind.split("_")[0]
+                found[edge][0:2] = [1000 * table_entry(timing.get_group(f"cell_{way}"), SLEW_INDEX, LOAD_INDEX)
+                                    for way in ("rise", "fall")]
+            elif pin.args[0] == data and kind.split("_")[0] in ("setup", "hold"):
+                at = 2 if kind.startswith("setup") else 3
+                found[kind.split("_")[1]][at] = 1000 * max(
+                    table_entry(group, CONSTRAINT_INDEX, CONSTRAINT_INDEX)
+                    for way in ("rise", "fall") for group in timing.get_groups(f"{way}_constraint"))
+    groups = _pin(cells[0], clock).get_groups("internal_power")
+    wanted = KIT_CLOCK_WHEN.get(name)
+    groups = [group for group in groups if (wanted is None and "when" not in group) or
+              (wanted is not None and _text(group.get("when", "")) in wanted)]
+    if not groups:
+        raise InputError(f"{name} has no internal power of {clock} to compare")
+    for edge, way in (("rising", "rise"), ("falling", "fall")):
+        values = [table_entry(group.get_group(f"{way}_power"), 0, SLEW_INDEX) for group in groups]
+        found[edge][4] = 1000 * sum(values) / len(values)
+    return found
+
+
 def render(root="."):
     root = Path(root)
     kit = {path.name: path for path in kit_libraries()}
@@ -60,6 +109,18 @@ def render(root="."):
         for cell, related, pin, values in rows:
             lines += [f"   * - {corner}", f"     - ``{cell}``", f"     - {related} to {pin}"]
             lines += [f"     - {value:.1f}" for value in values]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              "   * - corner", "     - cell", "     - clock edge", "     - clock to Q rise (ps)",
+              "     - clock to Q fall (ps)", "     - setup (ps)", "     - hold (ps)", "     - clock energy (fJ)"]
+    for corner, own, theirs in CORNERS:
+        library = read_liberty(root / own)
+        shipped = _kit_cells(kit[theirs], [cell for cell, _, _ in KIT_SEQUENTIAL])
+        rows = [(cell, clock, _sequential(library, cell, clock, data)) for cell, clock, data in SEQUENTIAL]
+        rows += [(cell, clock, _sequential(shipped[cell], cell, clock, data)) for cell, clock, data in KIT_SEQUENTIAL]
+        for cell, clock, edges in rows:
+            for edge, values in edges.items():
+                lines += [f"   * - {corner}", f"     - ``{cell}``", f"     - {clock} {edge}"]
+                lines += [f"     - {value:.1f}" if value is not None else "     -" for value in values]
     return "\n".join(lines) + "\n"
 
 

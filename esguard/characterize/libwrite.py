@@ -1,3 +1,4 @@
+import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from esguard.characterize.corner import HEADER, TEMPLATES
@@ -68,7 +69,35 @@ def signal_pin(name, direction):
                                  Attribute("related_ground_pin", "VSS")])
 
 
-def cell_group(spec, area, result=None, timing=None, power=None):
+def constraint_templates(index):
+    """The tables of setup, hold and pulse width, on the given constraint index values (ns)."""
+    values = [_row(index)]
+    return [Group("lu_table_template", ["CONSTRAINT_3x3"],
+                  [Attribute("variable_1", "constrained_pin_transition"), Attribute("variable_2", "related_pin_transition"),
+                   Attribute("index_1", values), Attribute("index_2", values)]),
+            Group("lu_table_template", ["mpw_CONSTRAINT_3x1"],
+                  [Attribute("variable_1", "constrained_pin_transition"), Attribute("index_1", values)])]
+
+
+def _pulse(constraint, grids, index):
+    group = Group("timing", [], [Attribute("related_pin", quoted(constraint.related)),
+                                 Attribute("timing_type", "min_pulse_width")])
+    for edge in ("rise", "fall"):
+        if edge in grids:
+            group.groups.append(table(f"{edge}_constraint", "mpw_CONSTRAINT_3x1", [index], grids[edge][:, 0]))
+    return group
+
+
+def _check(constraint, grids, index):
+    group = Group("timing", [], [Attribute("related_pin", quoted(constraint.related)),
+                                 Attribute("timing_type", constraint.type)])
+    for edge in ("rise", "fall"):
+        if edge in grids:
+            group.groups.append(table(f"{edge}_constraint", "CONSTRAINT_3x3", [index, index], grids[edge]))
+    return group
+
+
+def cell_group(spec, area, result=None, timing=None, power=None, index=None):
     """A cell from its measured figures (see characterize.assemble) in library units."""
     cell = Group("cell", [spec.name], [Attribute("area", number(area)),
                                        Attribute("cell_footprint", quoted(spec.footprint))])
@@ -87,10 +116,18 @@ def cell_group(spec, area, result=None, timing=None, power=None):
 
     for pin in spec.inputs:
         group = signal_pin(pin, "input")
+        if pin in spec.clock:
+            group.attributes.append(Attribute("clock", "true"))
         rise, fall = result["capacitance"][pin]
         group.attributes += [Attribute("capacitance", number((rise + fall) / 2)),
                              Attribute("rise_capacitance", number(rise)), Attribute("fall_capacitance", number(fall)),
                              Attribute("max_transition", number(timing[0][-1]))]
+        for constraint in spec.constraints:
+            grids = result["constraints"][constraint.key]
+            if constraint.type == "min_pulse_width" and constraint.pin == pin:
+                group.groups.append(_pulse(constraint, grids, index))
+            elif constraint.type != "min_pulse_width" and constraint.pin == pin:
+                group.groups.append(_check(constraint, grids, index))
         if pin in result["quiet"]:
             energy = result["quiet"][pin]
             group.groups.append(Group("internal_power", [], [], [
@@ -102,26 +139,36 @@ def cell_group(spec, area, result=None, timing=None, power=None):
         group = signal_pin(pin, "output")
         group.attributes += [Attribute("function", quoted(function)), Attribute("max_capacitance", number(timing[1][-1])),
                              Attribute("min_capacitance", number(timing[1][0]))]
+        energies = {}
         for arc in (arc for arc in spec.arcs if arc.pin == pin):
-            measured = result["arcs"][arc.related, pin]
-            arc_group = Group("timing", [], [Attribute("related_pin", quoted(arc.related)),
-                                             Attribute("timing_sense", arc.sense),
-                                             Attribute("timing_type", "combinational")])
+            measured = result["arcs"][arc.key]
+            attributes = [Attribute("related_pin", quoted(arc.related))]
+            if arc.type == "combinational":
+                attributes.append(Attribute("timing_sense", arc.sense))
+            arc_group = Group("timing", [], attributes + [Attribute("timing_type", arc.type)])
             for edge in ("rise", "fall"):
                 if edge in measured:
                     arc_group.groups += [table(f"cell_{edge}", "TIMING_DELAY_7x7ds1", timing, measured[edge]["delay"]),
                                          table(f"{edge}_transition", "TIMING_DELAY_7x7ds1", timing,
                                                measured[edge]["slew"])]
+                    # one group per related pin, with the greater energy where two arcs share it
+                    known = energies.setdefault(arc.related, {})
+                    known[edge] = (measured[edge]["energy"] if edge not in known
+                                   else np.maximum(known[edge], measured[edge]["energy"]))
             group.groups.append(arc_group)
-            group.groups.append(Group("internal_power", [], [Attribute("related_pin", quoted(arc.related))], [
-                table(f"{edge}_power", "POWER_7x7ds1", power, measured[edge]["energy"])
-                for edge in ("rise", "fall") if edge in measured]))
+        for related, edges in energies.items():
+            group.groups.append(Group("internal_power", [], [Attribute("related_pin", quoted(related))], [
+                table(f"{edge}_power", "POWER_7x7ds1", power, values) for edge, values in edges.items()]))
         cell.groups.append(group)
 
     if spec.statetable:
         nodes, rows = spec.statetable
         cell.groups.append(Group("statetable", [quoted(" ".join(spec.inputs)), quoted(nodes)],
                                  [Attribute("table", quoted(rows))]))
+    if spec.latch:
+        enable, data = spec.latch
+        cell.groups.append(Group("latch", ["IQ", "IQN"], [Attribute("enable", quoted(enable)),
+                                                         Attribute("data_in", quoted(data))]))
     return cell
 
 

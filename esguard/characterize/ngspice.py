@@ -30,16 +30,39 @@ def run_deck(folder, deck):
     with open(folder / "deck.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
                               stderr=subprocess.STDOUT, env=environment)
+    return checked(folder, done.returncode)
+
+
+def checked(folder, returncode=0):
+    """The log's text, once it shows no error and no failed measure."""
     text = (folder / "deck.log").read_text(errors="replace")
     failed = [match for match in map(FAILED.match, text.splitlines()) if match]
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED.match(line)]
-    if errors or done.returncode != 0:
-        first = errors[0] if errors else f"exit code {done.returncode}"
+    if not re.search(r"(?m)^ngspice-\d+ done", text):
+        errors.append("ngspice did not reach its end")
+    if errors or returncode != 0:
+        first = errors[0] if errors else f"exit code {returncode}"
         raise InputError(f"ngspice failed in {folder / 'deck.sp'}: {first[:160]} (see {folder / 'deck.log'})")
     if failed:
         name = failed[0][1] or failed[0][2]
         raise InputError(f"measure {name} never triggered in {folder / 'deck.sp'} (see {folder / 'deck.log'})")
     return text
+
+
+def reused(folder, deck):
+    """The log of an earlier run of exactly this deck in this folder, or None."""
+    folder = Path(folder)
+    if not (folder / "deck.sp").is_file() or not (folder / "deck.log").is_file():
+        return None
+    if _without_include((folder / "deck.sp").read_text()) != _without_include(deck):
+        return None
+    return checked(folder)
+
+
+def _without_include(deck):
+    """The deck less its .include line, whose path changes with the project's folder; the netlist's sha256 is
+    in the deck's second line."""
+    return [line for line in deck.splitlines() if not line.startswith(".include ")]
 
 
 def points(text, wanted):

@@ -11,12 +11,14 @@ import numpy as np
 from esguard.characterize import deck, libwrite, tables
 from esguard.characterize.cellspec import load_cell, read_ports
 from esguard.characterize.corner import kit_header, read_corners
-from esguard.characterize.ngspice import run_deck
+from esguard.characterize.ngspice import reused, run_deck
 from esguard.errors import InputError
 
 
 # pin capacitance is taken at the second slew and the first load of the delay tables
 CAPACITANCE_SLEW, CAPACITANCE_LOAD = 1, 0
+# constraint tables use three of the kit's constraint index values, in ns
+CONSTRAINT_INDEX = (0.0186, 0.51636, 2.5074)
 TIME, LOAD, ENERGY, POWER = 1e-9, 1e-12, 1e-12, 1e-12  # library units: ns, pF, pJ, pW
 
 
@@ -24,11 +26,11 @@ TIME, LOAD, ENERGY, POWER = 1e-9, 1e-12, 1e-12, 1e-12  # library units: ns, pF, 
 class Job:
     corner: object
     spec: object
-    kind: str  # arc, quiet or leakage
+    kind: str  # arc, constraint, quiet or leakage
     key: tuple
     deck: str
     folder: Path
-    transients: int
+    transients: int  # None where the deck's own count is printed
     parse: object
 
     @property
@@ -76,37 +78,51 @@ def _jobs(corner, spec, ports, netlist, limits, slews, loads, out):
             text = deck.arc_deck(spec, ports, netlist, corner, limits, arc, edge, slews, loads)
 
             def parse(log, routes=routes, edge=edge):
-                return tables.arc_tables(log, routes, vdd, edge, slews, loads, slew_texts, load_texts)
+                return tables.arc_tables(log, routes, vdd, edge, slews, loads, slew_texts, load_texts), None
 
-            jobs.append(Job(corner, spec, "arc", (arc.related, arc.pin, edge), text,
-                            folder / f"{arc.related}_{arc.pin}_{edge}", len(routes) * len(slews) * len(loads), parse))
+            jobs.append(Job(corner, spec, "arc", (*arc.key, edge), text,
+                            folder / f"{arc.related}_{arc.pin}_{arc.type}_{edge}", len(routes) * len(slews) * len(loads),
+                            parse))
+    constraint_slews = np.array(CONSTRAINT_INDEX) * TIME
+    constraint_texts = [deck.spice_number(value) for value in constraint_slews]
+    for constraint in spec.constraints:
+        for edge in constraint.routes:
+            text = deck.constraint_deck(spec, ports, netlist, corner, limits, constraint, edge, constraint_slews,
+                                        loads[0])
+            second = ["0"] if constraint.type == "min_pulse_width" else constraint_texts
+
+            def parse(log, second=second):
+                return tables.constraint_table(log, constraint_texts, second)
+
+            jobs.append(Job(corner, spec, "constraint", (*constraint.key, edge), text,
+                            folder / f"{constraint.pin}_{constraint.type}_{edge}", None, parse))
     for pin, edges in spec.quiet.items():
         for edge, routes in edges.items():
             text = deck.quiet_deck(spec, ports, netlist, corner, limits, pin, edge, slews, loads[0])
 
             def parse(log, routes=routes):
-                return tables.quiet_tables(log, routes, spec.outputs, vdd, slew_texts, load_texts[0])
+                return tables.quiet_tables(log, routes, spec.outputs, vdd, slew_texts, load_texts[0]), None
 
             jobs.append(Job(corner, spec, "quiet", (pin, edge), text, folder / f"{pin}_{edge}_quiet",
                             len(routes) * len(slews), parse))
-    if spec.inputs:
-        text = deck.leakage_deck(spec, ports, netlist, corner)
+    for index, route in enumerate(spec.leakage):
+        text = deck.leakage_deck(spec, ports, netlist, corner, index)
 
-        def parse(log):
-            return tables.leakage_states(log, spec, vdd)
+        def parse(log, index=index):
+            return tables.leakage_state(log, spec, vdd, index), 0
 
-        jobs.append(Job(corner, spec, "leakage", ("leakage",), text, folder / "leakage", 0, parse))
+        jobs.append(Job(corner, spec, "leakage", ("leakage", str(index)), text, folder / f"leakage_{index}", 0, parse))
     return jobs
 
 
 def assemble(spec, found, vdd):
     """Worst over routes, in library units."""
-    result = {"arcs": {}, "quiet": {}, "capacitance": {}}
+    result = {"arcs": {}, "constraints": {}, "quiet": {}, "capacitance": {}}
     charges = {pin: {"rise": [], "fall": []} for pin in spec.inputs}
     for arc in spec.arcs:
-        measured = result["arcs"][arc.related, arc.pin] = {}
+        measured = result["arcs"][arc.key] = {}
         for edge, routes in arc.paths.items():
-            grids = found["arc", (arc.related, arc.pin, edge)]
+            grids = found["arc", (*arc.key, edge)]
             measured[edge] = {
                 "delay": np.maximum.reduce(grids["delay"]) / TIME,
                 "slew": np.maximum.reduce(grids["slew"]) / TIME,
@@ -116,18 +132,27 @@ def assemble(spec, found, vdd):
                 rising = route.vectors[-1][spec.inputs.index(arc.related)] == 1
                 charges[arc.related]["rise" if rising else "fall"].append(
                     abs(grid[CAPACITANCE_SLEW, CAPACITANCE_LOAD]) / vdd / LOAD)
+    for pin, edges in spec.quiet.items():
+        result["quiet"][pin] = {}
+        for edge in edges:
+            grids = found["quiet", (pin, edge)]
+            result["quiet"][pin][edge] = np.maximum.reduce(grids["energy"]) / ENERGY
+            charges[pin][edge] += [abs(grid[CAPACITANCE_SLEW]) / vdd / LOAD for grid in grids["charge"]]
+    for constraint in spec.constraints:
+        result["constraints"][constraint.key] = {edge: found["constraint", (*constraint.key, edge)] / TIME
+                                                 for edge in constraint.routes}
     for pin, edges in charges.items():
         if not edges["rise"] or not edges["fall"]:
-            raise InputError(f"{spec.name}: no arc moves {pin} both ways, so its capacitance is not measured")
+            raise InputError(f"{spec.name}: no arc or quiet route moves {pin} both ways, so its capacitance is not measured")
         result["capacitance"][pin] = (tables.worst(edges["rise"]), tables.worst(edges["fall"]))
-    for pin in spec.quiet:
-        result["quiet"][pin] = {edge: np.maximum.reduce(found["quiet", (pin, edge)]) / ENERGY for edge in ("rise", "fall")}
-    result["leakage"] = [(when, watts / POWER) for when, watts in found["leakage", ("leakage",)]]
+    result["leakage"] = [(when, watts / POWER) for when, watts in
+                         (found["leakage", ("leakage", str(index))] for index in range(len(spec.leakage)))]
     return result
 
 
-def characterize(cells, corner_names, limits_path, extracted, lef, out, workers=None, say=print):
-    """Characterises the cells at the named corners and writes one Liberty file for each corner."""
+def characterize(cells, corner_names, limits_path, extracted, lef, out, workers=None, say=print, reuse=False):
+    """Characterises the cells at the named corners and writes one Liberty file for each corner. With reuse, a
+    table whose run folder holds the same deck and a complete log is read from there and not simulated again."""
     corners = read_corners(limits_path, corner_names)
     specs = [load_cell(folder) for folder in cells]
     names = [spec.name for spec in specs]
@@ -144,6 +169,7 @@ def characterize(cells, corner_names, limits_path, extracted, lef, out, workers=
         kit_path, header = kit_header(corner)
         _check_units(header)
         library = libwrite.header_library(corner.library, header, corner)
+        library.groups += libwrite.constraint_templates(CONSTRAINT_INDEX)
         timing = libwrite.template_axes(library, "TIMING_DELAY_7x7ds1")
         power = libwrite.template_axes(library, "POWER_7x7ds1")
         if timing != power or len(timing) != 2:
@@ -160,11 +186,15 @@ def characterize(cells, corner_names, limits_path, extracted, lef, out, workers=
 
     found = {}
     workers = workers or len(os.sched_getaffinity(0))
-    say(f"characterize: {len(jobs)} decks, {sum(job.transients for job in jobs)} transients, {workers} at a time")
+    say(f"characterize: {len(jobs)} decks, {workers} at a time")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         def execute(job):
             start = time.monotonic()
-            result = job.parse(run_deck(job.folder, job.deck))
+            log = reused(job.folder, job.deck) if reuse else None
+            try:
+                result = job.parse(log if log is not None else run_deck(job.folder, job.deck))
+            except InputError as error:
+                raise InputError(f"{job.title.strip()}: {error}") from None
             return result, time.monotonic() - start
 
         futures = {pool.submit(execute, job): job for job in jobs}
@@ -178,7 +208,9 @@ def characterize(cells, corner_names, limits_path, extracted, lef, out, workers=
                     for other in pending:
                         other.cancel()
                     raise error if isinstance(error, InputError) else InputError(f"{job.title}: {error}")
-                found[job.corner.name, job.spec.name, job.kind, job.key], seconds = future.result()
+                (found[job.corner.name, job.spec.name, job.kind, job.key], counted), seconds = future.result()
+                if counted is not None:
+                    job.transients = counted
                 say(f"  {job.title}: {job.transients} transients, {seconds:.1f} s", flush=True)
 
     counts = Counter()
@@ -192,7 +224,7 @@ def characterize(cells, corner_names, limits_path, extracted, lef, out, workers=
                 mine = {(kind, key): value for (corner_name, cell, kind, key), value in found.items()
                         if corner_name == corner.name and cell == spec.name}
                 result = assemble(spec, mine, corner.vdd)
-            library.groups.append(libwrite.cell_group(spec, areas[spec.name], result, timing, timing))
+            library.groups.append(libwrite.cell_group(spec, areas[spec.name], result, timing, timing, CONSTRAINT_INDEX))
         generator = [f"Generated by esguard characterize at corner {corner.name} ({corner.process}, {corner.vdd:g} V, "
                      f"{corner.temp:g} C) from the extracted netlists; do not edit.",
                      f"Header, units and templates follow {kit_path.name} of the kit."]

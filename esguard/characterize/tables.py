@@ -46,16 +46,21 @@ def arc_tables(text, routes, vdd, edge, slews, loads, slew_texts, load_texts):
                              f"slew {slew}, load {load}: it did not switch or did not settle")
     load_value = {text: value for text, value in zip(load_texts, loads)}
 
-    def energy(values):
-        return -vdd * (values["qdd"] - values["idd"] * (values["tend"] - values["t0"]))
+    # the supply's charge over the run, with the part that the load still draws after tend; the run ends before
+    # the output has settled, so its current there is no standing current and is not taken off
+    def energy(values, load):
+        remaining = load * (vdd - values["vend"]) if edge == "rise" else 0.0
+        return -vdd * values["qdd"] + vdd * remaining
 
     figures = {
         "delay": lambda values: values["tmid"] - values["t50"],
         "slew": lambda values: abs(values["tsecond"] - values["tfirst"]),
-        "charge": lambda values: -(values["qin"] - values["iin"] * (values["tend"] - values["t0"])),
+        "charge": lambda values: -values["qin"],
     }
     tables = {name: _grid(found, slew_texts, load_texts, what) for name, what in figures.items()}
-    drawn = _grid(found, slew_texts, load_texts, energy)
+    for _, _, load, values in found:
+        values["farads"] = load_value[load]
+    drawn = _grid(found, slew_texts, load_texts, lambda values: energy(values, values["farads"]))
     if edge == "rise":
         stored = np.array([[load_value[text] for text in load_texts]] * len(slew_texts)) * vdd ** 2
         tables["energy"] = {route: grid - stored for route, grid in drawn.items()}
@@ -69,8 +74,10 @@ def arc_tables(text, routes, vdd, edge, slews, loads, slew_texts, load_texts):
 
 
 def quiet_tables(text, routes, outputs, vdd, slew_texts, load_text):
-    """[array over slew for each route] of the supplies' energy, less leakage, while the outputs hold."""
-    wanted = ("t0", "tend", "qdd", "idd", *(f"v{side}_{pin.lower()}" for pin in outputs for side in ("low", "high")))
+    """{"energy", "charge"}: [array over slew for each route] of the supplies' energy, less leakage, while the
+    outputs hold, and of the charge that the input's source gives."""
+    wanted = ("t0", "tend", "qdd", "idd", "qin", "iin",
+              *(f"v{side}_{pin.lower()}" for pin in outputs for side in ("low", "high")))
     found = points(text, wanted)
     for route, slew, load, values in found:
         for pin in outputs:
@@ -78,34 +85,61 @@ def quiet_tables(text, routes, outputs, vdd, slew_texts, load_text):
             if swing > 0.5 * vdd:
                 raise InputError(f"{pin} moves by {swing:.3f} V on quiet route {route} at slew {slew}; "
                                  "that route switches the output")
-    grids = _grid(found, slew_texts, [load_text],
-                  lambda values: -vdd * (values["qdd"] - values["idd"] * (values["tend"] - values["t0"])))
-    if set(grids) != set(range(len(routes))):
-        raise InputError(f"ngspice printed quiet routes {sorted(grids)} of {len(routes)}")
-    return [grids[route][:, 0] for route in sorted(grids)]
+    figures = {
+        "energy": lambda values: -vdd * values["qdd"],
+        "charge": lambda values: -values["qin"],
+    }
+    found_grids = {}
+    for name, what in figures.items():
+        grids = _grid(found, slew_texts, [load_text], what)
+        if set(grids) != set(range(len(routes))):
+            raise InputError(f"ngspice printed quiet routes {sorted(grids)} of {len(routes)}")
+        found_grids[name] = [grids[route][:, 0] for route in sorted(grids)]
+    return found_grids
 
 
-def leakage_states(text, spec, vdd):
-    """[(when, watts)] for each leakage state, from all sources, with the outputs checked against the state."""
+def leakage_state(text, spec, vdd, index):
+    """(when, watts) of one leakage state, from all sources, with the outputs checked against the state."""
     wanted = ("idd", *(f"iin_{pin.lower()}" for pin in spec.inputs), *(f"vend_{pin.lower()}" for pin in spec.outputs))
     found = points(text, wanted)
-    if [route for route, *_ in found] != list(range(len(spec.leakage))):
-        raise InputError(f"ngspice printed leakage states {[route for route, *_ in found]} "
-                         f"of {len(spec.leakage)}")
-    states = []
-    for (route, _, _, values), path in zip(found, spec.leakage):
-        vector, levels = path.vectors[-1], spec.walk(path)[-1]
-        watts = -vdd * values["idd"] - sum(vdd * level * values[f"iin_{pin.lower()}"]
-                                          for pin, level in zip(spec.inputs, vector))
-        terms = [pin if level else f"!{pin}" for pin, level in zip(spec.inputs, vector)]
-        for pin in spec.outputs:
-            volts = values[f"vend_{pin.lower()}"]
-            if abs(volts - levels[pin] * vdd) > SETTLED * vdd:
-                raise InputError(f"{pin} stands at {volts:.3f} V in leakage state {path.text!r}, where the cell's "
-                                 f"function gives {levels[pin]}")
-            terms.append(pin if levels[pin] else f"!{pin}")
-        when = "&".join(terms)
-        if when in [known for known, _ in states]:
-            raise InputError(f"two leakage routes end in the same state {when}")
-        states.append((when, watts))
-    return states
+    if [route for route, *_ in found] != [index]:
+        raise InputError(f"ngspice printed leakage states {[route for route, *_ in found]}, not {index}")
+    route = spec.leakage[index]
+    values = found[0][3]
+    vector, levels = route.vectors[-1], spec.walk(route)[-1]
+    watts = -vdd * values["idd"] - sum(vdd * level * values[f"iin_{pin.lower()}"]
+                                      for pin, level in zip(spec.inputs, vector))
+    terms = [pin if level else f"!{pin}" for pin, level in zip(spec.inputs, vector)]
+    for pin in spec.outputs:
+        volts = values[f"vend_{pin.lower()}"]
+        if abs(volts - levels[pin] * vdd) > SETTLED * vdd:
+            raise InputError(f"{pin} stands at {volts:.3f} V in leakage state {route.text!r}, where the cell's "
+                             f"function gives {levels[pin]}")
+        terms.append(pin if levels[pin] else f"!{pin}")
+    return "&".join(terms), watts
+
+
+CONSTRAINT_MEASURES = ("found", "lo", "tcqref", "runs", "bracketed")
+
+
+def constraint_table(text, first_texts, second_texts):
+    """(array of the least working interval over the first and second axis, transients run). A point whose
+    reference run failed or whose bracket was never closed is refused."""
+    found = points(text, CONSTRAINT_MEASURES)
+    first_at = {value: at for at, value in enumerate(first_texts)}
+    second_at = {value: at for at, value in enumerate(second_texts)}
+    grid = np.full((len(first_texts), len(second_texts)), np.nan)
+    runs = 0
+    for _, first, second, values in found:
+        if first not in first_at or second not in second_at:
+            raise InputError(f"ngspice printed a constraint point at {first}, {second}, which is off the table")
+        where = f"slews {first} and {second}" if second != "0" else f"slew {first}"
+        if values["tcqref"] <= 0:
+            raise InputError(f"the cell does not work even at a long interval at {where}")
+        if values["bracketed"] < 0.5:
+            raise InputError(f"the bisection found no interval that works next to one that fails at {where}")
+        grid[first_at[first], second_at[second]] = values["found"]
+        runs = max(runs, int(values["runs"]))  # the deck counts its runs from the first point on
+    if np.isnan(grid).any():
+        raise InputError(f"{int(np.isnan(grid).sum())} constraint points were not printed")
+    return grid, runs
