@@ -487,10 +487,10 @@ shorter at ss. The kit's tables come from a characterisation whose netlist and s
 so the difference has not been traced. ``cel2_x1`` takes two to two and a half times the delay of the inverter,
 because Q follows the internal node Y through the output inverter and Y is pulled through stacks of two devices.
 
-``detff_c_x1`` samples D at both clock edges, so at equal data rate it runs at half the clock of
-``sg13g2_dfrbp_1``. Its clock-to-Q is 527 to 600 ps at tt, about twice the kit flip-flop's, because after the two
-clock inverters Q passes through two C-element stages, the latch and the output stage, each of them a stack of two
-devices followed by an inverter. Its setup is shorter than the kit flip-flop's, but its hold is 623 to 649 ps at tt against the kit's
+``detff_c_x1`` samples D at both clock edges, so at equal data rate it runs at half the clock of ``sg13g2_dfrbp_1``.
+Its clock-to-Q is 529 to 603 ps at tt, about twice the kit flip-flop's, because after the two clock inverters Q
+passes through two C-element stages, the latch and the output stage, each of them a stack of two devices followed by
+an inverter. Its setup is shorter than the kit flip-flop's, but its hold is 623 to 649 ps at tt against the kit's
 -94 ps. D must stay until the latch that the clock edge closes has switched, because a C-element latch holds by
 disagreement of its inputs, so a D that turns back before the latch output has moved cancels the capture. The
 ``dicelat_x1`` hold is negative (-288 ps at tt), because D reaches the transmission gates through one or two

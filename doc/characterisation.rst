@@ -61,20 +61,23 @@ stated output edge or moves more than one input, a constraint route whose last t
 their due order, and a route for the internal power of an input that moves an output.
 
 Where the first vector does not set the stored level, the route gives it (``00/0``), and ngspice reaches it
-through nodesets on the outputs and on the internal nets that the route names. ``detff_c_x1``'s routes start with
-Q equal to D and both latches at Q's level, as the clock leaves them. A constraint's first edge must then move the
-latch that D reaches first. With only Q set, the operating point left the other latch at either level, and in
-signoff's arcs check the cell still failed 15 ps past the table's setup of D falling at the falling clock edge. ``dicelat_x1``'s routes
-start with G high, where the latch is transparent.
+through nodesets on the outputs and on the internal nets that the route names. ``detff_c_x1``'s routes start in
+the state that D and the clock leave when D has stood long before the edge: the latch that D reaches through its
+clock at D's level, and the other latch and Q at the level they held. So its delay tables need one step, the
+clock edge. Where a setup starts, both latches are at Q's level, so that D's edge must move the latch that it
+reaches first. With only Q set, the operating point left the other latch at either level, and in signoff's arcs
+check the cell still failed 15 ps past the table's setup of D falling at the falling clock edge.
+``dicelat_x1``'s routes start with G high, where the latch is transparent.
 
 The edges of a route are 50 ps ramps. The first lies 0.3 ns after the start. An edge that leaves the outputs
 where they were is followed by 1 ns, and an edge that moves an output by 1 ns plus 15 ns for each picofarad of
 load. The measured edge is the last.
 
-Where a table has several routes, each entry is the greatest value of any route. ``cel2_x1`` has two routes for
-each output edge: the short one and one that first switches the output the other way, which leaves other charges
-on the series-stack nodes. In the first characterisation of ``cel2_x1`` the two routes differed by at most 1.5% in
-delay and in energy and by 0.4% in slew, at both corners.
+Where a table has several routes, each entry is the greatest value of any route. The input-power tables have two
+routes, one for each level that the output holds. ``cel2_x1``'s delay tables had a second route for each output
+edge at first, one that switches the output the other way before, which leaves other charges on the
+series-stack nodes. The two routes differed by at most 1.5% in delay and in energy and by 0.4% in slew, at both
+corners, and the second was dropped to keep the stage within its CI budget.
 
 Delay, slew and energy
 ----------------------
@@ -134,14 +137,14 @@ same way. A pulse that still works when its two ramps meet is given as that widt
 reaches the rail.
 
 Each table is one ngspice deck. The tables are 3 by 3, over the slews 0.0186, 0.51636 and 2.5074 ns of D
-(``index_1``) and of the clock (``index_2``). Pulse widths are 3 by 1, over the pin's slew. The outputs carry
-1 fF. For each point the deck first runs the long interval (1 ns plus both ramps) for the reference delay, once for
-each clock slew where the clock's edge switches Q. It then brackets the answer and bisects until the bracket is
-10 ps wide, with at most 16 runs in one bracket. The first point's bracket spans the long interval both ways.
-Each later point is seeded from its neighbours: the point before it in the row, or the point above it plus the
-step between its left neighbour and the one above that. The bracket's half-width is 40 ps plus half the
-difference of the ramps from the point before, or plus 1.5 times that step. A bracket that no run closed from one side is moved four widths past that side,
-four times at most, and a point that is still not bracketed, or whose long interval fails, stops the
+(``index_1``) and of the clock (``index_2``). Pulse widths are 3 by 1, over the pin's slew. The outputs carry 1 fF.
+For each point the deck first runs the long interval (1 ns plus both ramps) for the reference delay, once for each
+clock slew where the clock's edge switches Q. It then brackets the answer and bisects until the bracket is 10 ps
+wide, with at most 16 runs in one bracket. The first point's bracket spans the long interval both ways. Each later
+point is seeded from its neighbours: the point before it in the row, or the point above it plus the step between its
+left neighbour and the one above that. The bracket's half-width is 40 ps plus half the difference of the ramps from
+the point before, or plus 1.5 times that step. A bracket that no run closed from one side is moved four widths past
+that side, four times at most, and a point that is still not bracketed, or whose long interval fails, stops the
 characterisation.
 
 The constraint runs use a largest time step of 20 ps to keep the stage within its budget. ``detff_c_x1``'s
@@ -188,9 +191,9 @@ cores.
 cell                   tt    ss    tables
 =====================  ====  ====  ==================================================================
 ``inv_x1``             98    98    two arcs of 49 points, one route each
-``cel2_x1``            448   448   four arcs of 49 points with two routes each, four input-power tables
-                                   of 7 points with two routes each
-``detff_c_x1``         956   1001  four arcs of 49 points, eight setup and hold tables and two pulse
+``cel2_x1``            252   252   four arcs of 49 points, four input-power tables of 7 points with two
+                                   routes each
+``detff_c_x1``         960   1004  four arcs of 49 points, eight setup and hold tables and two pulse
                                    widths by bisection, four input-power tables
 ``dicelat_x1``         617   640   four arcs of 49 points, four setup and hold tables and one pulse
                                    width by bisection, four input-power tables

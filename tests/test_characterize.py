@@ -127,6 +127,9 @@ def test_assemble_takes_greater_route_per_entry():
     greater = np.array([[2.0, 0.0], [4.0, 3.0]])
 
     # two routes for every arc edge and quiet edge
+    for arc in spec.arcs:
+        for edge, routes in arc.paths.items():
+            arc.paths[edge] = [routes[0], routes[0]]
     found = {("leakage", ("leakage", str(index))): (f"state{index}", 5e-12) for index in range(len(spec.leakage))}
     for arc in spec.arcs:
         for edge in arc.paths:

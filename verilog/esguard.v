@@ -30,9 +30,9 @@ module detff_c_x1 (input CLK, input D, output reg Q);
   always @(posedge CLK or negedge CLK)
     Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.543552, 0.555046);
-    (negedge CLK => (Q +: D)) = (0.5271, 0.599499);
-    $setuphold(posedge CLK, D, 0.113288, 0.622519);
+    (posedge CLK => (Q +: D)) = (0.54642, 0.556842);
+    (negedge CLK => (Q +: D)) = (0.528658, 0.602963);
+    $setuphold(posedge CLK, D, 0.113288, 0.62371);
     $setuphold(negedge CLK, D, 0.136228, 0.649397);
   endspecify
 endmodule

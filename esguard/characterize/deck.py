@@ -81,9 +81,11 @@ def circuit(spec, ports, netlist, corner, title, routes=()):
     return lines + [OPTIONS]
 
 
-def _pwl_lines(spec, route, vdd):
-    """Control lines that build each input's PWL for one route. The last step's edge starts at t0 and lasts rmp,
-    earlier steps' edges are centred on t1, t2 and so on and last q."""
+def _pwl_lines(spec, route, vdd, edges=None):
+    """Control lines that build each input's PWL for one route. Earlier steps' edges are centred on t1, t2 and so
+    on and last q. edges gives the start and end of the last steps' edges by step; by default the last step's
+    edge starts at t0 and lasts rmp."""
+    edges = edges or {route.steps: ("t0", "t0 + rmp")}
     lines = []
     for index, pin in enumerate(spec.inputs):
         levels = [vector[index] for vector in route.vectors]
@@ -91,10 +93,8 @@ def _pwl_lines(spec, route, vdd):
         for step in range(1, len(levels)):
             if levels[step] == levels[step - 1]:
                 continue
-            if step == route.steps:
-                points += [("t0", levels[step - 1]), ("t0 + rmp", levels[step])]
-            else:
-                points += [(f"t{step} - q/2", levels[step - 1]), (f"t{step} + q/2", levels[step])]
+            start, end = edges.get(step, (f"t{step} - q/2", f"t{step} + q/2"))
+            points += [(start, levels[step - 1]), (end, levels[step])]
         name = f"pw_{node(pin)}"
         lines.append(f"let {name} = vector({2 * len(points)})")
         for at, (time, level) in enumerate(points):
@@ -254,7 +254,8 @@ def constraint_deck(spec, ports, netlist, corner, limits, constraint, edge, slew
         body = [f"let e1 = tready + {_larger('r1/2', 'r2/2 - t')}", "let e2 = e1 + t",
                 f"let tend = {_larger(_larger('e1 + r1/2', 'e2 + r2/2'), f'{reference} + 1.5*tcqref')} + "
                 f"{spice_number(TAIL)}", "let tstop = tend + 10p"]
-        body += _edge_lines(spec, route, vdd)
+        body += _pwl_lines(spec, route, vdd, {route.steps - 1: ("e1 - r1/2", "e1 + r1/2"),
+                                              route.steps: ("e2 - r2/2", "e2 + r2/2")})
         # after tran a new vector would land in the transient's plot, which is destroyed, so ok, delay and
         # runs are made in const before the loop and set there by name
         body += [f"tran {CONSTRAINT_STEP} $&tstop 0 {CONSTRAINT_STEP}", "let const.runs = runs + 1", "let const.ok = 0", "let const.delay = -1",
@@ -311,27 +312,3 @@ def constraint_deck(spec, ports, netlist, corner, limits, constraint, edge, slew
     lines += [] if pulse else ["let lastrs = $rs", "let i = i + 1", "end"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def _edge_lines(spec, route, vdd):
-    """Control lines for each input's PWL in a constraint run: earlier steps' edges centred on t1, t2 and so on,
-    the two last centred on e1 and e2 with ramps r1 and r2."""
-    lines = []
-    for index, pin in enumerate(spec.inputs):
-        levels = [vector[index] for vector in route.vectors]
-        points = [("0", levels[0])]
-        for step in range(1, len(levels)):
-            if levels[step] == levels[step - 1]:
-                continue
-            if step == route.steps - 1:
-                points += [("e1 - r1/2", levels[step - 1]), ("e1 + r1/2", levels[step])]
-            elif step == route.steps:
-                points += [("e2 - r2/2", levels[step - 1]), ("e2 + r2/2", levels[step])]
-            else:
-                points += [(f"t{step} - q/2", levels[step - 1]), (f"t{step} + q/2", levels[step])]
-        name = f"pw_{node(pin)}"
-        lines.append(f"let {name} = vector({2 * len(points)})")
-        for at, (time, level) in enumerate(points):
-            lines += [f"let {name}[{2 * at}] = {time}", f"let {name}[{2 * at + 1}] = {spice_number(level * vdd)}"]
-        lines.append(f"alter @v{node(pin)}[pwl] = {name}")
-    return lines
