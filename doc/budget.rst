@@ -37,24 +37,27 @@ Figures
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
 pinned to 2 of them (``nproc`` of 2 within the run). The library held ``inv_x1``, ``tap_x1``, ``fill_x1``,
-``cel2_x1``, ``detff_c_x1`` and ``dicelat_x1``. ``inv_x1``, ``cel2_x1``, ``tap_x1`` and ``fill_x1`` were
-characterised at tt and ss (24 ngspice decks with 1092 transients), the benches ``cel2_truth``, ``detff_truth``
-and ``dicelat_truth`` ran at tt and ss, the faults ``cel2_hold_lost``, ``clk_swap`` and ``dicelat_q_from_x3``
-were planted, and the block ``rowtest`` (1002 instances) was placed, routed, streamed and judged by ``routed``.
-The stages took 686 s together.
+``cel2_x1``, ``detff_c_x1`` and ``dicelat_x1``, all six characterised at tt and ss (126 ngspice decks), the
+benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` ran at tt and ss, the faults ``cel2_hold_lost``,
+``clk_swap``, ``dicelat_q_from_x3`` and ``falling_arc_dropped`` were planted, and the block ``rowtest`` (1002
+instances) was placed, routed, streamed and judged by ``routed``. The stages took 1286 s together.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      46         180
+set-up                                      48         180
 build all cells                             4          180
-extract and characterise                    339        1200
-route and stream                            23         300
-``signoff run``, with faults                203        840
-pytest                                      71         300
+extract and characterise                    904        1200
+route and stream                            25         300
+``signoff run``, with faults                241        840
+pytest                                      64         300
 ==========================================  =========  ==========
 
-All stages were within their limits, and ``make budget`` exited with 0. The characterisation time is mostly
-``cel2_x1``'s eight delay tables, each of 98 transients, which took 68 to 81 s each on one core. The sign-off
-ended in ``SIGNOFF OPEN``, with liberty and arcs open for ``detff_c_x1`` and ``dicelat_x1`` only, and spec open
-for the glitch benches and ``detff_area``. The 149 pytest cases passed.
+All stages were within their limits, and ``make budget`` exited with 0. The characterisation took 1790 s of ngspice
+time on the two cores: ``detff_c_x1``'s setup, hold and pulse-width tables 562 s and its delay tables 408 s,
+``dicelat_x1``'s delay tables 287 s and its constraint tables 170 s, ``cel2_x1``'s delay tables 152 s, and the
+input-power and inverter tables the rest. The same stage took 1164 s in an earlier run of this release, before
+the flip-flop's delay and hold routes started from the settled state and ``cel2_x1`` dropped its second route.
+The same decks do not always take the same time here: ``cel2_x1``'s unchanged delay decks took 332 s in one
+``make budget`` run and 424 s in another, 40 minutes later. The sign-off ended
+in ``SIGNOFF OPEN``, with spec open for the glitch benches and ``detff_area``. The 172 pytest cases passed.
