@@ -507,7 +507,7 @@ def written_timing(module):
     """(pin, timing type) of every timing group that the module's cell_group writes for detff_c_x1."""
     spec = load_cell(ROOT / "cells" / "detff_c_x1")
     axes = [list(np.linspace(0.02, 2.5, 7)), list(np.linspace(0.001, 0.3, 7))]
-    group = module.cell_group(spec, 97.0, detff_result(spec), axes, axes, run.CONSTRAINT_INDEX)
+    group = module.cell_group(spec, 97.0, detff_result(spec), axes, axes, run.CONSTRAINT_SLEWS)
     return {(pin.args[0], text(timing["timing_type"])) for pin in group.get_groups("pin")
             for timing in pin.get_groups("timing")}
 
@@ -532,3 +532,10 @@ def test_falling_arc_patch_drops_falling(tmp_path):
     found.loader.exec_module(patched)
     assert written_timing(patched) == RISING
     assert written_timing(libwrite) == RISING | FALLING
+
+
+def test_constraint_slews_in_kit_index(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "CONSTRAINT_SLEWS", (0.0186, 0.5, 2.5074))
+    with pytest.raises(InputError, match=r"constraint slews .* are not all in the kit's constraint index"):
+        run.characterize([ROOT / "cells" / "inv_x1"], ["tt"], ROOT / "signoff" / "esguard.limits.toml",
+                         tmp_path, CASES / "lef", tmp_path, workers=1, say=lambda *args, **kwargs: None)

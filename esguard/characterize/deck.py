@@ -258,8 +258,8 @@ def constraint_deck(spec, ports, netlist, corner, limits, constraint, edge, slew
                                               route.steps: ("e2 - r2/2", "e2 + r2/2")})
         # after tran a new vector would land in the transient's plot, which is destroyed, so ok, delay and
         # runs are made in const before the loop and set there by name
-        body += [f"tran {CONSTRAINT_STEP} $&tstop 0 {CONSTRAINT_STEP}", "let const.runs = runs + 1", "let const.ok = 0", "let const.delay = -1",
-                 f"meas tran vend find v({out}) at=$&tend"]
+        body += [f"tran {CONSTRAINT_STEP} $&tstop 0 {CONSTRAINT_STEP}", "let const.runs = runs + 1",
+                 "let const.ok = 0", "let const.delay = -1", f"meas tran vend find v({out}) at=$&tend"]
         if switching:
             body += [f"if {settled}", f"meas tran tq when v({out})={middle} cross=last",
                      f"let const.delay = tq - {reference}", "if delay <= latest", "let const.ok = 1", "end", "end"]
