@@ -34,7 +34,7 @@ def _grid(found, slews, loads, what):
 
 def arc_tables(text, routes, vdd, edge, slews, loads, slew_texts, load_texts):
     """{"delay", "slew", "energy", "charge"}: [array for each route], in seconds, joules and coulombs. energy is
-    the supplies' less leakage and, for a rising output, less the load's CV2."""
+    the supply's over the run with the load's remaining charge and, for a rising output, less the load's CV2."""
     found = points(text, ARC_MEASURES)
     for route, slew, load, values in found:
         target = vdd if edge == "rise" else 0.0
@@ -74,7 +74,7 @@ def arc_tables(text, routes, vdd, edge, slews, loads, slew_texts, load_texts):
 
 
 def quiet_tables(text, routes, outputs, vdd, slew_texts, load_text):
-    """{"energy", "charge"}: [array over slew for each route] of the supplies' energy, less leakage, while the
+    """{"energy", "charge"}: [array over slew for each route] of the supply's energy over the run while the
     outputs hold, and of the charge that the input's source gives."""
     wanted = ("t0", "tend", "qdd", "idd", "qin", "iin",
               *(f"v{side}_{pin.lower()}" for pin in outputs for side in ("low", "high")))
