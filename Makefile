@@ -10,9 +10,9 @@ UNTIMED := $(filter-out $(TIMED),$(CELLS))
 
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-.PHONY: all setup cells lib views block docs signoff test budget clean
+.PHONY: all setup cells decks lib views block docs signoff test budget clean
 
-all: setup cells lib block signoff
+all: setup cells decks lib block signoff
 
 setup: $(VENV)/.done
 
@@ -24,6 +24,11 @@ $(VENV)/.done: pyproject.toml
 
 cells: setup
 	$(ESGUARD) build $(CELL_DIRS) --merge
+
+# the project's QA decks on the library; a miss stands only under a decks:DECK:CELL/ITEM row of the pending list
+decks: cells
+	$(ESGUARD) rings build/gds/esguard.gds --pending signoff/pending
+	$(ESGUARD) drc build/gds/esguard.gds --deck hardened --pending signoff/pending
 
 # Liberty at the specification's corners from the netlists that signoff extracts, and the Verilog view;
 # CHARACTERIZE_FLAGS=--reuse reads each table from its run folder where the deck there has not changed

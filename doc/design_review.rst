@@ -10,7 +10,8 @@ of work (steps 1 to 11) brings it. Step 1 took the template, ``inv_x1``, ``tap_x
 ``cel2_x1`` through layout and ``signoff run`` in CI. Step 2 drew ``detff_c_x1`` and ``dicelat_x1``, which are
 in place now with their truth benches and the faults ``clk_swap`` and ``dicelat_q_from_x3``. Step 3 placed and
 routed the block ``rowtest`` (see the Block page). Step 4 has characterised all six cells into Liberty at tt and
-ss, with arcs at both clock edges of ``detff_c_x1`` (see the Characterisation page).
+ss, with arcs at both clock edges of ``detff_c_x1`` (see the Characterisation page). Step 6 has built the rings
+deck and the hardened deck with their faults (see :doc:`decks`).
 
 First plan
 ----------
@@ -33,7 +34,8 @@ First plan
      - LVS of ``inv_x1``, ``tap_x1``, ``fill_x1`` and ``cel2_x1`` in ``signoff run signoff/esguard.toml``,
        and a hardened-deck case with pSD over an NFET
      - LVS of the four cells passes in ``signoff run signoff/esguard.toml`` (step 1). The hardened-deck case
-       comes with step 6.
+       exists (step 6). ``tests/test_drc.py`` draws pSD over the NFET of ``inv_x1``, and ``ESG.psd.edge``
+       reports it (see :doc:`decks`).
    * - R2
      - placement gaps of one or two sites break NW.b, pSD.b and Act.b, and no fill cell is in the first
        release
@@ -99,14 +101,21 @@ First plan
        with no drc item, and an open item counted as a violation
      - cases with a one-cell GDS, an extra cell, a block GDS and a pending miss, each leaving
        ``build/signoff/`` untouched
-     - step 6
+     - In place (step 6). ``tests/test_drc.py`` runs ``esguard drc`` on ``tap_x1`` alone (exit 0), on a GDS
+       with an extra top cell that breaks a kit rule (exit 1), on a block of ``tap_x1``, ``inv_x1`` and
+       ``tap_x1`` written as ``row = false``, and on a miss that ``signoff``'s own pending list holds (exit 1).
+       Each runs in a scratch project root, and a marker file in its ``build/signoff/`` is unchanged
+       afterwards.
    * - R8
      - none of the planned faults trips ``drc --deck hardened``, so a deck that reads a wrong layer stays
        green
      - medium
      - the ``nwell_edge_moved`` fault and a case just past each hardened limit on each side
      - ``nwell_edge_moved`` in signoff's faults check, and the limit cases
-     - step 6
+     - In place (step 6). ``nwell_edge_moved`` draws the NWell lower edge of ``inv_x1`` 0.05 um above its
+       written position, and the faults check of ``signoff run`` catches it through ``ESG.nw.edge``.
+       ``tests/test_drc.py`` holds a case just inside and one just past each limit of the hardened deck, on
+       each side where a limit has two.
    * - R9
      - ``la_leg_long`` built with ``esguard build`` only leaves the old extracted netlist, so ``match``
        misses it, and the leg capacitance has no second computation

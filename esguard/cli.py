@@ -52,6 +52,11 @@ def cmd_datasheet(args):
     return 0
 
 
+def cmd_rings(args):
+    from esguard.rings import run
+    return run(args.gds, args.spec, args.template, args.pending)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="esguard")
     parser.add_argument("--template", default="cells/template.yaml")
@@ -86,6 +91,14 @@ def main(argv=None):
     sheet = commands.add_parser("datasheet", help="tabulate the committed Liberty beside the kit's")
     sheet.add_argument("--output", default="doc/datasheet.inc")
     sheet.set_defaults(run=cmd_datasheet)
+    rings = commands.add_parser("rings", help="guard-ring closure, tap distance and well ties of each top cell")
+    rings.add_argument("gds")
+    rings.add_argument("--spec", default="spec/rings.yaml")
+    rings.add_argument("--pending", help="pending list whose decks:rings rows mark misses as open")
+    rings.add_argument("--template", default=argparse.SUPPRESS)
+    rings.set_defaults(run=cmd_rings)
+    from esguard import drc
+    drc.add_parser(commands)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

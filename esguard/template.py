@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from esguard.errors import InputError
+from esguard.yamlfile import read_yaml, validate
 
 
 PAIR = "pair"
@@ -59,26 +58,6 @@ def _check(value, kind, where):
     return value
 
 
-def _validate(data, schema, where):
-    at = f"{where}: " if where else ""
-    if not isinstance(data, dict):
-        raise InputError(f"{at}expected a mapping")
-    unknown = sorted(set(data) - set(schema), key=str)
-    if unknown:
-        raise InputError(f"{at}unknown key {unknown[0]!r}")
-    missing = sorted(set(schema) - set(data))
-    if missing:
-        raise InputError(f"{at}missing key {missing[0]!r}")
-    out = {}
-    for key, kind in schema.items():
-        here = f"{where}.{key}" if where else key
-        if isinstance(kind, dict):
-            out[key] = _validate(data[key], kind, here)
-        else:
-            out[key] = _check(data[key], kind, here)
-    return out
-
-
 @dataclass
 class Template:
     path: Path
@@ -101,16 +80,9 @@ class Template:
 
 def load_template(path):
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: template file not found")
+    data = read_yaml(path, "template file")
     try:
-        data = yaml.safe_load(path.read_text())
-    except UnicodeDecodeError:
-        raise InputError(f"{path}: not a UTF-8 text file") from None
-    except yaml.YAMLError as err:
-        raise InputError(f"{path}: not valid YAML ({str(err).splitlines()[0]})") from None
-    try:
-        data = _validate(data, SCHEMA, "")
+        data = validate(data, SCHEMA, "", _check)
     except InputError as err:
         raise InputError(f"{path}: {err}") from None
     site = data["site"]

@@ -1,0 +1,178 @@
+QA decks
+========
+
+The QA decks check what a radiation-tolerant storage cell needs and the kit's own decks do not check. This page
+describes the two decks that are built so far. ``esguard rings`` checks the guard rings, the tap distance and the
+well ties of every top cell of a GDS. ``esguard drc`` runs the kit's DRC through ``signoff`` and then the project's
+KLayout deck ``decks/hardened.drc``, which holds the row template's own rules.
+
+Each command prints one table and exits with 0 when every check holds, 1 when a violation is found and 2 when it
+cannot judge. A missing or garbled GDS, a GDS with no top cell, a spec file that does not validate, a kit other
+than ``ihp-sg13g2``, a missing tool and a tool that crashes or writes no report all exit 2, and none of them
+prints a pass. ``make all`` runs both decks on ``build/gds/esguard.gds``, and CI prints their tables in the stage
+"QA decks".
+
+Rings specification
+-------------------
+
+The limits of both decks are read from ``spec/rings.yaml``, which is validated on load. An unknown key, a
+missing limit, a unit other than um and a kit other than ``ihp-sg13g2`` exit 2.
+
+============  =======================================================================  =========
+key           meaning                                                                  value
+============  =======================================================================  =========
+stripe_width  least width of tap Activ, which is the template's ring stripe width      0.30 um
+tap_distance  greatest distance from any point of MOS diffusion to a tap contact       2.0 um
+ties          rail of each tap type                                                    p-tap to VSS, n-tap to VDD
+============  =======================================================================  =========
+
+The kit's latch-up rules LU.a and LU.b (SG13G2 Layout Rules, section 7.2) allow 20 um from diffusion to a tie.
+They guard against latch-up triggered from the pins and supplies. A heavy-ion strike injects its charge at the
+device itself, and the well or substrate resistance between the device and its tie sets how far the local
+potential moves. The specification therefore holds every device within 2.0 um of a tie contact. The template
+places its device zones within 1.7 um of the rail contacts, so every cell drawn on it meets this limit.
+
+The rings deck
+--------------
+
+``esguard rings GDS`` derives the tap and device layers of each top cell from the kit's layers.
+
+================  ===================================================================
+layer             derivation
+================  ===================================================================
+p-tap             Activ with pSD, outside NWell
+n-tap             Activ inside NWell, without pSD
+NMOS channel      GatPoly over Activ, outside NWell and without pSD
+PMOS channel      GatPoly over Activ, inside NWell and with pSD
+NMOS diffusion    Activ outside NWell and without pSD that holds an NMOS channel
+PMOS diffusion    Activ inside NWell and with pSD that holds a PMOS channel
+tap contact       Cont inside a tap of the given type
+================  ===================================================================
+
+It then runs six checks on each top cell.
+
+=====================  ==================================================================================
+item                   check
+=====================  ==================================================================================
+``closure_nmos``       every NMOS channel lies in a hole of a p-tap polygon
+``closure_pmos``       every PMOS channel lies in a hole of an n-tap polygon
+``tap_nmos``           every point of NMOS diffusion lies within ``tap_distance`` of a p-tap contact
+``tap_pmos``           every point of PMOS diffusion lies within ``tap_distance`` of an n-tap contact
+``tie_ntap``           every n-tap is contacted to VDD, and every NWell holds such an n-tap
+``tie_ptap``           every p-tap is contacted to VSS, and every p-region holds such a p-tap
+=====================  ==================================================================================
+
+A p-region is a connected part of the cell's bounding box outside NWell. The nets come from a
+``LayoutToNetlist`` extraction through Activ, Cont, Metal1, Via1 and Metal2, and they are named by the Metal1
+labels. A check with nothing to judge, such as the tap distance of a cell without transistors, is shown as n/a.
+
+The tap distance is measured to the contacts, where the tap is tied, and not to the tap Activ. This is stricter
+than LU.a and LU.b, which measure to the tie Activ, and it needs no separate rule for the length of tie Activ
+beyond its contacts (LU.d and LU.d1). The distance is found for each polygon of diffusion by bisection. The
+contacts within reach are grown by a radius, with the arcs at their corners drawn as chords of a 128-gon
+inscribed in the circle. The radius is doubled from 0.25 um until the grown contacts cover the polygon, and then
+bisected to 1 nm. Because the chords lie inside the circle, the measured distance is never less than the true
+one. A
+polygon whose surroundings within 4 um repeat those of an earlier polygon, as in a placed block, takes that
+polygon's result. The worst polygon of each type gives the table's figure and the place of the farthest point.
+
+An open ring is reported with the place of its gap. The deck closes the taps of that type with a growth and
+shrink of increasing size, in steps of 0.1 um up to 2 um, until the channel lies in a hole. Each piece that the
+closing added and without which the hole would open again is a gap. A channel that no such closing encloses is
+reported as having no ring.
+
+The ``inv_x1`` figures were checked by hand from the drawn coordinates. ``MN1`` spans x = 0.425 to 1.235 um and
+y = 0.48 to 1.22 um. The nearest p-tap contacts are the rail contacts at x = 0.64 to 0.80 and 1.12 to 1.28 um,
+whose upper edge is at y = 0.08 um, and the inner-stripe contacts at x = 0.16 to 0.32 and 1.60 to 1.76 um,
+whose lower edge is at y = 1.83 um. Both pairs are symmetric about x = 0.96 um, so the farthest point lies on
+that line, where its distance to both pairs is the same. That point is at y = 1.0647 um, and its distance is
+0.9976 um. The same construction for ``MP1`` gives 1.1934 um. The deck reports 0.998 and 1.194 um.
+
+The hardened deck
+-----------------
+
+``esguard drc GDS --deck hardened`` first writes a ``signoff`` configuration for the GDS's top cells to
+``build/esguard/drc.toml``. A top cell is a row cell when its prBoundary is one box at the origin, one site
+high and a whole number of sites wide. A row cell needs its macro in the LEF (by default
+``build/lef/esguard.lef``), and ``tap_x1`` must be in the same GDS, because ``signoff`` places row cells between
+taps. Every other top cell is written as a ``[[cell]]`` with ``row = false``. The command then runs
+``signoff run build/esguard/drc.toml --only drc --out build/esguard/drc`` and reads its ``report.json``. It never
+writes to ``build/signoff/``, where CI's own report lies (finding R7 of the design review). A top cell with no
+drc item in that report exits 2, and an item that is not a pass counts as a violation, even where ``signoff``
+holds it open.
+
+It then runs ``decks/hardened.drc`` in KLayout once for each top cell and reads the report database that the deck
+writes to ``build/esguard/drc/hardened/CELL.lyrdb``. A rule that is missing from the report exits 2. The deck
+reads its values from ``cells/template.yaml`` and ``spec/rings.yaml``.
+
+=================  ============================================================================================  ==========
+rule               requirement                                                                                   cells
+=================  ============================================================================================  ==========
+``ESG.ring.w``     tap Activ (p-tap and n-tap) at least ``stripe_width`` wide                                    all
+``ESG.ring.poly``  no GatPoly over tap Activ, so that no gate crosses a ring stripe                               all
+``ESG.nw.edge``    the NWell edges exactly on the template's band                                                row cells
+``ESG.psd.edge``   the pSD edges exactly on the template's bands, with the PMOS band only in a cell with PMOS    row cells
+                   devices and one merged column in a cell without transistors
+``ESG.tap.d``      every point of MOS diffusion within ``tap_distance`` of a tap contact of its type             all
+=================  ============================================================================================  ==========
+
+The edge rules compare the drawn edges with the written ones both ways, so an edge that has moved is reported
+at its new place and at its written place. pSD drawn over an NFET (finding R1) is caught by ``ESG.psd.edge``.
+``ESG.tap.d`` grows the tap contacts by a 128-gon inscribed in the circle of the limit, with its vertices rounded
+towards the centre. It can therefore report a point up to about 1.2 nm inside the limit, but never passes one
+outside it.
+
+Results
+-------
+
+The figures below were printed by ``make decks`` in ``make all`` on the six cells of this release. Every check of
+both decks passed, and no row of ``signoff/pending`` names either deck.
+
+==============  ============  ============  ==================  ==================  ==============  ==============
+cell            NMOS closed   PMOS closed   NMOS to p-tap (um)  PMOS to n-tap (um)  NWell on VDD    p-region on VSS
+==============  ============  ============  ==================  ==================  ==============  ==============
+``inv_x1``      1 of 1        1 of 1        0.998               1.194               1 of 1          1 of 1
+``tap_x1``      n/a           n/a           n/a                 n/a                 1 of 1          1 of 1
+``fill_x1``     n/a           n/a           n/a                 n/a                 1 of 1          1 of 1
+``cel2_x1``     7 of 7        7 of 7        1.151               1.528               1 of 1          1 of 1
+``detff_c_x1``  23 of 23      23 of 23      1.151               1.528               1 of 1          1 of 1
+``dicelat_x1``  13 of 13      13 of 13      1.151               1.528               1 of 1          1 of 1
+==============  ============  ============  ==================  ==================  ==============  ==============
+
+In the same run ``esguard drc build/gds/esguard.gds --deck hardened`` found no violation of the kit's rules and
+none of the five hardened rules in any of the six cells. It took 14 s on a machine with 8 cores, most of it in the
+kit's DRC.
+
+The rings deck was also run once by hand on the routed block (``esguard rings build/block/rowtest.gds``). All 440
+NMOS and 440 PMOS channels lay in closed rings, the farthest diffusion lay 1.151 um from a p-tap contact and
+1.528 um from an n-tap contact, and each of the 7 NWell bands and 7 p-regions was tied. The run took 23 s. The
+block is not part of ``make decks``.
+
+Pending rows
+------------
+
+A deck's miss on a library cell stands only under a row of ``signoff/pending`` of the form
+``decks:DECK:CELL/ITEM``, where ITEM is the item of the rings table (``closure_nmos`` and so on) or the rule of
+the drc table (``kit`` or ``ESG.nw.edge`` and so on), and ``*`` may stand in CELL and ITEM. With
+``--pending signoff/pending``, as in ``make all``, a listed miss is shown as open and does not fail, a miss that
+no row lists fails, and a row of the deck under which nothing fails also fails, because it must be removed. No
+row of either deck stands now.
+
+Faults
+------
+
+Two planted faults prove that each deck can fail on the library. Each is a patch in ``tests/faults/`` with a
+``[[fault]]`` entry in ``signoff/esguard.toml``, and the faults check of ``signoff run`` applies it to a copy,
+rebuilds the cells and runs the deck's command from ``make all``.
+
+====================  ==========================================================================  ===============================
+fault                 change                                                                      caught by
+====================  ==========================================================================  ===============================
+``ring_open``         a 0.30 um gap is cut across the inner n-stripe of ``dicelat_x1`` at         ``esguard rings``, ``open ring``
+                      x = 4.41 to 4.71 um, between its contacts at sites 4 and 14
+``nwell_edge_moved``  the NWell lower edge of ``inv_x1`` is drawn 0.05 um above its written       ``esguard drc --deck hardened``,
+                      position                                                                    ``ESG.nw.edge``
+====================  ==========================================================================  ===============================
+
+The NWell edge is moved up and not down. Drawn 0.05 um lower, it leaves a 0.16 um notch under ``tap_x1`` where
+``signoff``'s drc check places the tap between two inverters, and the kit's NW.b reports that notch.

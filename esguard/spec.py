@@ -1,0 +1,83 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from esguard.errors import InputError
+from esguard.yamlfile import read_yaml, validate
+
+
+KIT = "ihp-sg13g2"
+
+
+@dataclass(frozen=True)
+class Limit:
+    """A bound of the specification: the least or the greatest value allowed, in its unit."""
+
+    bound: str
+    unit: str
+
+
+@dataclass(frozen=True)
+class Bound:
+    name: str
+    bound: str
+    value: float
+    unit: str
+
+    def holds(self, measured):
+        if self.bound == "min":
+            return measured >= self.value - 1e-9
+        return measured <= self.value + 1e-9
+
+    def text(self):
+        sign = ">=" if self.bound == "min" else "<="
+        return f"{sign} {self.value:g} {self.unit}"
+
+
+RINGS = {
+    "kit": "kit",
+    "stripe_width": Limit("min", "um"),
+    "tap_distance": Limit("max", "um"),
+    "ties": {"ptap": str, "ntap": str},
+}
+
+
+def _limit(value, limit, where):
+    if not isinstance(value, dict):
+        raise InputError(f"{where}: expected {{{limit.bound}: VALUE, unit: {limit.unit}}}, got {value!r}")
+    unknown = sorted(set(value) - {limit.bound, "unit"}, key=str)
+    if unknown:
+        raise InputError(f"{where}: unknown key {unknown[0]!r} (this limit takes {limit.bound} and unit)")
+    if limit.bound not in value:
+        raise InputError(f"{where}: missing limit {limit.bound!r}")
+    if "unit" not in value:
+        raise InputError(f"{where}: missing key 'unit'")
+    if value["unit"] != limit.unit:
+        raise InputError(f"{where}: unit must be {limit.unit}, got {value['unit']!r}")
+    number = value[limit.bound]
+    if isinstance(number, bool) or not isinstance(number, (int, float)):
+        raise InputError(f"{where}.{limit.bound}: expected a number, got {number!r}")
+    if number <= 0:
+        raise InputError(f"{where}.{limit.bound}: must be above 0, got {number!r}")
+    return Bound(where, limit.bound, float(number), limit.unit)
+
+
+def _check(value, kind, where):
+    if isinstance(kind, Limit):
+        return _limit(value, kind, where)
+    if kind == "kit":
+        if value != KIT:
+            raise InputError(f"{where}: the decks know the layers of {KIT} only, not {value!r}")
+        return value
+    if not isinstance(value, kind) or isinstance(value, bool) or value == "":
+        raise InputError(f"{where}: expected {kind.__name__}, got {value!r}")
+    return value
+
+
+def load_spec(path, schema):
+    """Reads and validates a spec file; every fault in it is an InputError, so the command exits 2."""
+    path = Path(path)
+    data = read_yaml(path, "spec file")
+    try:
+        return validate(data, schema, "", _check)
+    except InputError as err:
+        raise InputError(f"{path}: {err}") from None

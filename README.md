@@ -13,9 +13,9 @@ make all
 make test
 ```
 
-`make all` runs the main job. It makes the venv, builds the cells, extracts and characterises them into Liberty
-at the specification's corners (`make lib`), places and routes the block `rowtest` with OpenROAD (`make block`)
-and runs the sign-off. `make test` runs the
+`make all` runs the main job. It makes the venv, builds the cells, runs the QA decks on them (`make decks`),
+extracts and characterises them into Liberty at the specification's corners (`make lib`), places and routes the
+block `rowtest` with OpenROAD (`make block`) and runs the sign-off. `make test` runs the
 tests with pytest, and they must pass. In CI, `.ci/run` runs `make all` and `make test` and prints
 `signoff/pending`.
 
@@ -31,10 +31,20 @@ Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOF
 is on the pending list `signoff/pending`, which also holds a row for each cell, bench, deck and fault that is not
 built yet.
 
+## QA decks
+
+| command | checks |
+|---|---|
+| `esguard rings build/gds/esguard.gds` | guard-ring closure, tap distance and well ties of every top cell |
+| `esguard drc build/gds/esguard.gds --deck hardened` | the kit's DRC through `signoff`, then the template's own rules in `decks/hardened.drc` |
+
+Each prints a table and exits with 0 when everything holds, 1 on a violation and 2 when it cannot judge. The
+limits are in `spec/rings.yaml`, and the decks are described on the QA decks page of the reference manual.
+
 ## Requirements
 
 - Python 3.11
-- Magic 8.3, netgen, ngspice and OpenROAD
+- Magic 8.3, netgen, ngspice, OpenROAD and KLayout
 - the KLayout Python module and the `liberty-parser` package (installed into the venv by `make setup`)
 - the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`
 - `signoff`
@@ -43,8 +53,10 @@ built yet.
 
 | folder | holds |
 |---|---|
-| `esguard/` | the Python package: the command line, the template, `layout/` (Magic and klayout.db) and `characterize/` (ngspice, Liberty and Verilog views) |
+| `esguard/` | the Python package: the command line, the template, `layout/` (Magic and klayout.db), `characterize/` (ngspice, Liberty and Verilog views) and the decks `rings.py` and `drc.py` |
 | `cells/` | each cell's sources in `cells/NAME/` (`NAME.cdl`, `NAME.v`, `layout.py`, and `char.yaml` for its characterisation), and the row template `cells/template.yaml` |
+| `spec/` | the limits of the QA decks (`rings.yaml`) |
+| `decks/` | the project's KLayout rule deck `hardened.drc` |
 | `benches/` | the ngspice benches that `signoff` runs on the extracted cells at every corner |
 | `flow/` | the block `rowtest`: its netlist, the OpenROAD script, and the KLayout scripts that stream it and render its picture |
 | `signoff/` | `esguard.toml`, the locked `esguard.limits.toml`, and the pending list `pending` |
