@@ -28,6 +28,7 @@ cells: setup
 # the project's QA decks on the library; a miss stands only under a decks:DECK:CELL/ITEM row of the pending list
 decks: cells
 	$(ESGUARD) rings build/gds/esguard.gds --pending signoff/pending
+	$(ESGUARD) pairs dicelat_x1 detff_c_x1 --gds build/gds/esguard.gds --pending signoff/pending
 	$(ESGUARD) drc build/gds/esguard.gds --deck hardened --pending signoff/pending
 
 # Liberty at the specification's corners from the netlists that signoff extracts, and the Verilog view;

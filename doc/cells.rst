@@ -293,17 +293,16 @@ CK, CKB, YA, YB and YQ are labelled on Metal1 with the schematic's names.
 
 A and B are a critical pair. Their drain diffusions are the Activ of the drains of MNA7 and MPA7, at x = 6.695
 to 7.035 um, and of MNB7 and MPB7, at x = 16.685 to 17.025 um, in the NMOS zone (y = 0.48 to 1.22 um) and the
-PMOS zone (y = 3.86 to 4.98 um). The spacings below follow from those drawn coordinates. A klayout.db script
-run on ``build/gds/detff_c_x1.gds`` gave the same values. The ``pairs`` deck that will measure them comes with
-step 7 of the order of work.
+PMOS zone (y = 3.86 to 4.98 um). The spacings below follow from those drawn coordinates, and
+``esguard pairs detff_c_x1`` in ``make decks`` gave the same values (see the QA decks page).
 
 ============  ==============  =============
 A drain       B drain         spacing (um)
 ============  ==============  =============
 NMOS          NMOS            9.65
 PMOS          PMOS            9.65
-NMOS          PMOS            10.00
-PMOS          NMOS            10.00
+NMOS          PMOS            10.005
+PMOS          NMOS            10.005
 ============  ==============  =============
 
 The spec row ``detff_area`` (at most 110 um2) holds for the outline of 96.97 um2, which is the figure
@@ -425,26 +424,26 @@ of the critical-pair table are apart by more than the 2.0 um limit; the neighbou
 larger still. The table gives each spacing as drawn. Each diffusion is the Activ between a node's access gate and
 its storage gate: X1 at x = 4.40 to 5.13 um, X2 at 5.77 to 6.50, X3 at 7.65 to 8.38 and X4 at 9.02 to 9.75, in
 the NMOS zone (y = 0.48 to 1.22 um, and to 0.78 um beside the storage gate) and the PMOS zone (y = 3.86 to
-4.98 um, and from 4.56 um beside the storage gate). The values follow from those coordinates, and a klayout.db
-script run on ``build/gds/dicelat_x1.gds``, which took each node's diffusion as the Activ outside gates that a
-contact under the node's labelled Metal1 reaches, gave the same. The ``pairs`` deck that will measure them comes
-with step 7 of the order of work.
+4.98 um, and from 4.56 um beside the storage gate). The full-height part of a drain reaches 0.34 um from its
+access gate (to x = 4.74 um for X1, from x = 6.16 um for X2), and a mixed pair meets at the corners of those
+parts, 2.64 um apart in y. The values follow from those coordinates, and ``esguard pairs dicelat_x1`` in
+``make decks`` gave the same (see the QA decks page).
 
 ======  ======  =============  =============
 node    node    diffusions     spacing (um)
 ======  ======  =============  =============
-X1      X3      NMOS, NMOS     2.52
-X1      X3      PMOS, PMOS     2.52
-X2      X4      NMOS, NMOS     2.52
-X2      X4      PMOS, PMOS     2.52
-X1      X2      NMOS, PMOS     3.00
-X1      X2      PMOS, NMOS     3.00
-X2      X3      NMOS, PMOS     2.88
-X2      X3      PMOS, NMOS     2.88
-X3      X4      NMOS, PMOS     3.00
-X3      X4      PMOS, NMOS     3.00
-X4      X1      NMOS, PMOS     5.27
-X4      X1      PMOS, NMOS     5.27
+X1      X3      NMOS, NMOS     2.520
+X1      X3      PMOS, PMOS     2.520
+X2      X4      NMOS, NMOS     2.520
+X2      X4      PMOS, PMOS     2.520
+X1      X2      NMOS, PMOS     2.998
+X1      X2      PMOS, NMOS     2.998
+X2      X3      NMOS, PMOS     2.880
+X2      X3      PMOS, NMOS     2.880
+X3      X4      NMOS, PMOS     2.998
+X3      X4      PMOS, NMOS     2.998
+X4      X1      NMOS, PMOS     5.273
+X4      X1      PMOS, NMOS     5.273
 ======  ======  =============  =============
 
 The spec row ``dicelat_area`` (at most 80 um2) passes in ``signoff run signoff/esguard.toml`` at 78.08 um2, the

@@ -2,21 +2,22 @@ QA decks
 ========
 
 The QA decks check what a radiation-tolerant storage cell needs and the kit's own decks do not check. This page
-describes the two decks that are built so far. ``esguard rings`` checks the guard rings, the tap distance and the
-well ties of every top cell of a GDS. ``esguard drc`` runs the kit's DRC through ``signoff`` and then the project's
-KLayout deck ``decks/hardened.drc``, which holds the row template's own rules.
+describes the three decks that are built so far. ``esguard rings`` checks the guard rings, the tap distance and
+the well ties of every top cell of a GDS. ``esguard drc`` runs the kit's DRC through ``signoff`` and then the
+project's KLayout deck ``decks/hardened.drc``, which holds the row template's own rules. ``esguard pairs`` measures
+the spacing between the drain diffusions of each critical pair of storage nodes.
 
 Each command prints one table and exits with 0 when every check holds, 1 when a violation is found and 2 when it
 cannot judge. A missing or garbled GDS, a GDS with no top cell, a spec file that does not validate, a kit other
 than ``ihp-sg13g2``, a missing tool and a tool that crashes or writes no report all exit 2, and none of them
-prints a pass. ``make all`` runs both decks on ``build/gds/esguard.gds``, and CI prints their tables in the stage
-"QA decks".
+prints a pass. ``make decks``, which ``make all`` runs, runs the three decks on ``build/gds/esguard.gds``, and CI
+prints their tables in the stage "QA decks".
 
 Rings specification
 -------------------
 
-The limits of both decks are read from ``spec/rings.yaml``, which is validated on load. An unknown key, a
-missing limit, a unit other than um and a kit other than ``ihp-sg13g2`` exit 2.
+The limits of the rings deck and the hardened deck are read from ``spec/rings.yaml``, which is validated on
+load. An unknown key, a missing limit, a unit other than um and a kit other than ``ihp-sg13g2`` exit 2.
 
 ============  =======================================================================  =========
 key           meaning                                                                  value
@@ -122,11 +123,43 @@ at its new place and at its written place. pSD drawn over an NFET (finding R1) i
 towards the centre. It can therefore report a point up to about 1.2 nm inside the limit, but never passes one
 outside it.
 
+The pairs deck
+--------------
+
+``esguard pairs CELL ...`` reads the critical pairs of each named cell from ``spec/pairs.yaml`` and measures them
+in the cell's layout in ``build/gds/esguard.gds`` (``--gds`` names another file). A strike whose charge reaches
+both nodes of such a pair flips the cell, while one node alone is restored by the others, so the two nodes must
+lie apart.
+
+The sensitive area of a net is its drain diffusion, which is every piece of Activ outside GatPoly that a contact
+ties to the net. It is split into NMOS diffusion (outside NWell and without pSD) and PMOS diffusion (inside NWell
+and with pSD), so tap Activ is never part of it. The nets come from the same ``LayoutToNetlist`` extraction as in
+the rings deck and are named by the Metal1 labels, which carry the schematic's net names. The spacing of a pair
+is the least edge-to-edge distance between the two nets' diffusions, for each combination that the
+specification names. ``nmos-pmos`` is the NMOS diffusion of the first net against the PMOS diffusion of the
+second, so a neighbour pair names both ``nmos-pmos`` and ``pmos-nmos`` (finding 1 of the second review). A net of
+the specification that has no label, a label that stands on two separate nets, and a net without the diffusion
+that a combination needs exit 2 and name the net.
+
+The specification holds these pairs, each with the pair limit of the first release, 2.0 um. The limit is written
+once in the file and referred to by every pair.
+
+==============  ============================  ================================================
+cell            pairs                         combinations
+==============  ============================  ================================================
+``dicelat_x1``  X1 with X3, X2 with X4        NMOS with NMOS, PMOS with PMOS
+``dicelat_x1``  X1-X2, X2-X3, X3-X4, X4-X1    NMOS of each with PMOS of the other, both ways
+``detff_c_x1``  A with B                      all four
+==============  ============================  ================================================
+
+The file is validated on load like the rings specification. An unknown key, a missing limit, a wrong unit, a
+combination other than the four, a pair of one net or a pair named twice exits 2.
+
 Results
 -------
 
 The figures below were printed by ``make decks`` in ``make all`` on the six cells of this release. Every check of
-both decks passed, and no row of ``signoff/pending`` names either deck.
+the three decks passed, and no row of ``signoff/pending`` names any of them. The rings deck gave these figures.
 
 ==============  ============  ============  ==================  ==================  ==============  ==============
 cell            NMOS closed   PMOS closed   NMOS to p-tap (um)  PMOS to n-tap (um)  NWell on VDD    p-region on VSS
@@ -138,6 +171,20 @@ cell            NMOS closed   PMOS closed   NMOS to p-tap (um)  PMOS to n-tap (u
 ``detff_c_x1``  23 of 23      23 of 23      1.151               1.528               1 of 1          1 of 1
 ``dicelat_x1``  13 of 13      13 of 13      1.151               1.528               1 of 1          1 of 1
 ==============  ============  ============  ==================  ==================  ==============  ==============
+
+The pairs deck gave these spacings, in um, which are those of the drawn coordinates on the Cells page.
+
+==============  ======  ================  ================  ================  ================
+cell            pair    NMOS with NMOS    PMOS with PMOS    NMOS with PMOS    PMOS with NMOS
+==============  ======  ================  ================  ================  ================
+``dicelat_x1``  X1-X3   2.520             2.520
+``dicelat_x1``  X2-X4   2.520             2.520
+``dicelat_x1``  X1-X2                                       2.998             2.998
+``dicelat_x1``  X2-X3                                       2.880             2.880
+``dicelat_x1``  X3-X4                                       2.998             2.998
+``dicelat_x1``  X4-X1                                       5.273             5.273
+``detff_c_x1``  A-B     9.650             9.650             10.005            10.005
+==============  ======  ================  ================  ================  ================
 
 In the same run ``esguard drc build/gds/esguard.gds --deck hardened`` found no violation of the kit's rules and
 none of the five hardened rules in any of the six cells. It took 14 s on a machine with 8 cores, most of it in the
@@ -152,11 +199,12 @@ Pending rows
 ------------
 
 A deck's miss on a library cell stands only under a row of ``signoff/pending`` of the form
-``decks:DECK:CELL/ITEM``, where ITEM is the item of the rings table (``closure_nmos`` and so on) or the rule of
-the drc table (``kit`` or ``ESG.nw.edge`` and so on), and ``*`` may stand in CELL and ITEM. With
+``decks:DECK:CELL/ITEM``, where ITEM is the item of the rings table (``closure_nmos`` and so on), the rule of
+the drc table (``kit`` or ``ESG.nw.edge`` and so on) or the pair and combination of the pairs table
+(``X1-X3.nmos-nmos``), and ``*`` may stand in CELL and ITEM. With
 ``--pending signoff/pending``, as in ``make all``, a listed miss is shown as open and does not fail, a miss that
 no row lists fails, and a row of the deck under which nothing fails also fails, because it must be removed. No
-row of either deck stands now.
+row of any of the three decks stands now.
 
 Faults
 ------

@@ -11,7 +11,7 @@ of work (steps 1 to 11) brings it. Step 1 took the template, ``inv_x1``, ``tap_x
 in place now with their truth benches and the faults ``clk_swap`` and ``dicelat_q_from_x3``. Step 3 placed and
 routed the block ``rowtest`` (see the Block page). Step 4 has characterised all six cells into Liberty at tt and
 ss, with arcs at both clock edges of ``detff_c_x1`` (see the Characterisation page). Step 6 has built the rings
-deck and the hardened deck with their faults (see :doc:`decks`).
+deck and the hardened deck with their faults, and step 7 the pairs deck (see :doc:`decks`).
 
 First plan
 ----------
@@ -148,8 +148,11 @@ Second review
      - ``pairs`` also measures the NMOS drains of each net against the PMOS drains of the other net, and
        holds each mixed spacing to the pair's limit.
      - a case where only the mixed spacing fails
-     - Not built yet (step 7). The rule is written into the description of the ``pairs`` deck, and the case
-       is on the pending list under ``brief:deck:pairs``.
+     - In place (step 7). ``esguard pairs`` measures every combination that ``spec/pairs.yaml`` names, and
+       the mixed combinations of each neighbour pair of ``dicelat_x1`` and of A and B in ``detff_c_x1``
+       are named there. ``tests/test_pairs.py`` draws a pair whose NMOS drain of one net lies just under
+       2.0 um from the PMOS drain of the other while every other combination lies 2.5 um or more apart,
+       and only the mixed combination fails (see :doc:`decks`).
    * - 2
      - A storage node on the output pin Q is a port, so it is never a candidate and any path to it counts as
        a hold path. With its keeper removed, the node passes.

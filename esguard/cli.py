@@ -57,6 +57,11 @@ def cmd_rings(args):
     return run(args.gds, args.spec, args.template, args.pending)
 
 
+def cmd_pairs(args):
+    from esguard.pairs import run
+    return run(args.cells, args.gds, args.spec, args.template, args.pending)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="esguard")
     parser.add_argument("--template", default="cells/template.yaml")
@@ -97,6 +102,13 @@ def main(argv=None):
     rings.add_argument("--pending", help="pending list whose decks:rings rows mark misses as open")
     rings.add_argument("--template", default=argparse.SUPPRESS)
     rings.set_defaults(run=cmd_rings)
+    pairs = commands.add_parser("pairs", help="spacing of the critical pairs of storage nodes of cells")
+    pairs.add_argument("cells", nargs="+")
+    pairs.add_argument("--gds", default="build/gds/esguard.gds", help="GDS that holds the cells as top cells")
+    pairs.add_argument("--spec", default="spec/pairs.yaml")
+    pairs.add_argument("--pending", help="pending list whose decks:pairs rows mark misses as open")
+    pairs.add_argument("--template", default=argparse.SUPPRESS)
+    pairs.set_defaults(run=cmd_pairs)
     from esguard import drc
     drc.add_parser(commands)
     args = parser.parse_args(argv)

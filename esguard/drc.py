@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -268,11 +269,7 @@ def print_verdicts(names, kit, decked, words, values, listed):
     print(tabulate(table, headers=["cell", "rule", "value", "found", "verdict"]))
     for index, line in lines:
         print(line + (" (open)" if verdicts[index] == "open" else ""))
-    for row in stale:
-        print(f"drc: pending row {row.key}: nothing fails under it; remove the row")
-    failed = verdicts.count("fail")
-    print(f"drc: {len(names)} top cells, {failed} failed, {verdicts.count('open')} open, {len(stale)} stale rows")
-    return 1 if failed or stale else 0
+    return pending.close("drc", verdicts, stale, sys.stdout)
 
 
 def run(args):

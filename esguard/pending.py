@@ -61,3 +61,14 @@ def judge(results, rows):
             verdicts.append("fail")
     stale = [row for row in rows if row.key not in used]
     return verdicts, stale
+
+
+def close(deck, verdicts, stale, out, idle=0):
+    """Prints the stale rows and the deck's count line, and returns its exit status."""
+    for row in stale:
+        print(f"{deck}: pending row {row.key} lists no miss of this run, so it must be removed", file=out)
+    failed = verdicts.count("fail")
+    opened = verdicts.count("open")
+    print(f"{deck}: {len(verdicts) - failed - opened - idle} passed, {failed} failed, {opened} open, {idle} n/a, "
+          f"{len(stale)} stale pending rows", file=out)
+    return 1 if failed or stale else 0

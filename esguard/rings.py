@@ -5,8 +5,9 @@ import klayout.db as db
 from tabulate import tabulate
 
 from esguard.errors import InputError
-from esguard.gds import read_layout, region, texts
-from esguard.pending import judge, read_rows
+from esguard.gds import read_layout, region
+from esguard.nets import Nets
+from esguard.pending import close, judge, read_rows
 from esguard.spec import RINGS, load_spec
 from esguard.template import load_template
 
@@ -194,50 +195,9 @@ def farthest(diffusion, contacts, dbu):
     return worst, where
 
 
-class Nets:
-    """Nets of a top cell through Activ, Cont, Metal1, Via1 and Metal2, named by the Metal1 labels."""
-
-    def __init__(self, cell):
-        layout, top, layers = cell.layout, cell.cell, cell.layers
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        make = lambda name: self.l2n.make_layer(layout.layer(*layers[name]), name)
-        metal1 = make("Metal1")
-        pins = make("Metal1.pin")
-        cont = make("Cont")
-        via1 = make("Via1")
-        metal2 = make("Metal2")
-        labels = self.l2n.make_text_layer(layout.layer(*layers["Metal1.text"]), "labels")
-        self.layers = {}
-        for kind, tap in cell.taps.items():
-            self.l2n.register(tap, kind)
-            self.layers[kind] = tap
-            self.l2n.connect(tap)
-            self.l2n.connect(tap, cont)
-        for layer in (metal1, pins, cont, via1, metal2):
-            self.l2n.connect(layer)
-        self.l2n.connect(cont, metal1)
-        self.l2n.connect(metal1, pins)
-        self.l2n.connect(metal1, via1)
-        self.l2n.connect(via1, metal2)
-        self.l2n.connect(metal1, labels)
-        self.l2n.extract_netlist()
-        self.metal1 = metal1
-        self.named = {}
-        for text, x, y in texts(layout, top, layers["Metal1.text"]):
-            net = self.l2n.probe_net(metal1, db.Point(x, y))
-            if net is not None:
-                self.named.setdefault(net.cluster_id, set()).add(text)
-
-    def names(self, kind, contact):
-        net = self.l2n.probe_net(self.layers[kind], contact.center())
-        if net is None:
-            return set()
-        return self.named.get(net.cluster_id, set())
-
-
 def ties(cell, spec):
     """Each tap on its rail, every NWell with an n-tap on VDD and every p-region with a p-tap on VSS."""
-    nets = Nets(cell)
+    nets = Nets(cell.layout, cell.cell, cell.layers, cell.taps)
     rails = spec["ties"]
     findings = []
     tied = {kind: db.Region() for kind in cell.taps}
@@ -248,7 +208,7 @@ def ties(cell, spec):
             if contacts.is_empty():
                 findings.append((kind, f"tap not tied: {NAMES[kind]} at {at} has no contact"))
                 continue
-            names = nets.names(kind, next(contacts.each()).bbox())
+            names = nets.names(kind, next(contacts.each()).bbox().center())
             if rails[kind] in names:
                 tied[kind].insert(tap)
             else:
@@ -324,14 +284,7 @@ def run(gds, spec_path, template_path, pending=None, out=sys.stdout):
         print(file=out)
     for (cell, item, *_, findings), verdict in zip(results, verdicts):
         for finding in findings:
-            print(f"rings: {cell}: {item}: {finding}{' (open: on the pending list)' if verdict == 'open' else ''}",
+            print(f"rings: {cell}: {item}: {finding}{' (open)' if verdict == 'open' else ''}",
                   file=out)
-    for row in stale:
-        print(f"rings: pending row {row.key} lists no miss of this run, so it must be removed", file=out)
-
-    failed = verdicts.count("fail")
-    opened = verdicts.count("open")
     idle = sum(1 for *_, applies, _ in results if not applies)
-    print(f"rings: {len(verdicts) - failed - opened - idle} passed, {failed} failed, {opened} open, {idle} n/a, "
-          f"{len(stale)} stale pending rows", file=out)
-    return 1 if failed or stale else 0
+    return close("rings", verdicts, stale, out, idle)

@@ -61,7 +61,7 @@ def _limit(value, limit, where):
     return Bound(where, limit.bound, float(number), limit.unit)
 
 
-def _check(value, kind, where):
+def check_value(value, kind, where):
     if isinstance(kind, Limit):
         return _limit(value, kind, where)
     if kind == "kit":
@@ -78,6 +78,6 @@ def load_spec(path, schema):
     path = Path(path)
     data = read_yaml(path, "spec file")
     try:
-        return validate(data, schema, "", _check)
+        return validate(data, schema, "", check_value)
     except InputError as err:
         raise InputError(f"{path}: {err}") from None

@@ -605,5 +605,5 @@ def test_listed_row_with_nothing_failing_fails(commands):
     result = commands["stale row"].result()
     assert result.returncode == 1, result.stdout + result.stderr
     assert MOVED + " (open)" in result.stdout.splitlines()
-    assert ("drc: pending row decks:drc:tap_x1/ESG.tap.d: nothing fails under it; remove the row"
+    assert ("drc: pending row decks:drc:tap_x1/ESG.tap.d lists no miss of this run, so it must be removed"
             in result.stdout.splitlines())

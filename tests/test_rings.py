@@ -327,7 +327,8 @@ def test_listed_miss_is_open(tmp_path):
     result = rings(gds, "--pending", pending_file(tmp_path, "decks:rings:case/tap_nmos   measured 2.005 um"))
     assert result.returncode == 0, result.stdout
     assert rows(result.stdout)["nmos diffusion to the nearest p-tap contact"] == ("2.005 um", "open")
-    assert "(open: on the pending list)" in result.stdout
+    assert ("tap too far: nmos diffusion at (1.000, 2.234)-(1.160, 2.235) is 2.005 um from the nearest p-tap "
+            "contact, more than 2 um (open)") in result.stdout
 
 
 def test_unlisted_miss_fails_beside_a_listed_one(tmp_path):
