@@ -209,7 +209,7 @@ row of any of the three decks stands now.
 Faults
 ------
 
-Two planted faults prove that each deck can fail on the library. Each is a patch in ``tests/faults/`` with a
+Three planted faults prove that each deck can fail on the library. Each is a patch in ``tests/faults/`` with a
 ``[[fault]]`` entry in ``signoff/esguard.toml``, and the faults check of ``signoff run`` applies it to a copy,
 rebuilds the cells and runs the deck's command from ``make all``.
 
@@ -220,7 +220,14 @@ fault                 change                                                    
                       x = 4.41 to 4.71 um, between its contacts at sites 4 and 14
 ``nwell_edge_moved``  the NWell lower edge of ``inv_x1`` is drawn 0.05 um above its written       ``esguard drc --deck hardened``,
                       position                                                                    ``ESG.nw.edge``
+``dice_pair_close``   the X3 X4 strip of ``dicelat_x1`` is drawn mirrored, so that X4's drain     ``esguard pairs``,
+                      lies next to the break, 1.15 um from X2's drain in both halves              ``pair too close``
 ====================  ==========================================================================  ===============================
+
+On the faulted copy of ``dice_pair_close`` only X2-X4 fails, in its NMOS and its PMOS combination. X1-X3 grows
+to 3.89 um, and every neighbour pair holds 2.99 um or more. The cell keeps its 25 sites and its schematic, and
+``signoff``'s drc, lvs and abutment checks pass on that copy. Neither the rings deck nor the hardened deck
+reports it.
 
 The NWell edge is moved up and not down. Drawn 0.05 um lower, it leaves a 0.16 um notch under ``tap_x1`` where
 ``signoff``'s drc check places the tap between two inverters, and the kit's NW.b reports that notch.

@@ -322,3 +322,23 @@ def test_garbled_spec(library, tmp_path, change, expected):
     message = failure(pairs("dicelat_x1", "--gds", library.out / "gds" / "esguard.gds", "--spec", path))
     assert f"{path}: " in message
     assert expected in message
+
+
+# the planted fault
+
+def test_dice_pair_close_fault_fails_on_that_pair_alone(tmp_path):
+    root = tmp_path / "copy"
+    shutil.copytree(ROOT / "cells" / "dicelat_x1", root / "cells" / "dicelat_x1")
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "dice_pair_close.patch")],
+                           cwd=root, capture_output=True, text=True)
+    assert patch.returncode == 0 and "offset" not in patch.stdout and "fuzz" not in patch.stdout, patch.stdout
+    out = tmp_path / "out"
+    built = esguard("build", root / "cells" / "dicelat_x1", "--out", out)
+    assert built.returncode == 0, built.stderr
+    result = pairs("dicelat_x1", "--gds", out / "gds" / "dicelat_x1.gds")
+    assert result.returncode == 1, result.stdout
+    rows = table(result.stdout)
+    failing = sorted(key[1:] for key, (_, verdict) in rows.items() if verdict != "pass")
+    assert failing == [("X2-X4", "nmos-nmos"), ("X2-X4", "pmos-pmos")]
+    assert rows[("dicelat_x1", "X2-X4", "nmos-nmos")][0] == pytest.approx(1.15, abs=0.001)
+    assert all(spacing >= 2.9 for key, (spacing, verdict) in rows.items() if verdict == "pass")
