@@ -29,6 +29,9 @@ cells: setup
 decks: cells
 	$(ESGUARD) rings build/gds/esguard.gds --pending signoff/pending
 	$(ESGUARD) pairs dicelat_x1 detff_c_x1 --gds build/gds/esguard.gds --pending signoff/pending
+	status=0; for cell in $(CELLS); do \
+		$(ESGUARD) static cells/$$cell/$$cell.cdl --pending signoff/pending || status=1; \
+	done; exit $$status
 	$(ESGUARD) drc build/gds/esguard.gds --deck hardened --pending signoff/pending
 
 # Liberty at the specification's corners from the netlists that signoff extracts, and the Verilog view;

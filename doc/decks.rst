@@ -2,16 +2,18 @@ QA decks
 ========
 
 The QA decks check what a radiation-tolerant storage cell needs and the kit's own decks do not check. This page
-describes the three decks that are built so far. ``esguard rings`` checks the guard rings, the tap distance and
+describes the four decks that are built so far. ``esguard rings`` checks the guard rings, the tap distance and
 the well ties of every top cell of a GDS. ``esguard drc`` runs the kit's DRC through ``signoff`` and then the
 project's KLayout deck ``decks/hardened.drc``, which holds the row template's own rules. ``esguard pairs`` measures
-the spacing between the drain diffusions of each critical pair of storage nodes.
+the spacing between the drain diffusions of each critical pair of storage nodes, and ``esguard static`` finds
+every storage node of a schematic that has no static hold path in some state.
 
 Each command prints one table and exits with 0 when every check holds, 1 when a violation is found and 2 when it
 cannot judge. A missing or garbled GDS, a GDS with no top cell, a spec file that does not validate, a kit other
 than ``ihp-sg13g2``, a missing tool and a tool that crashes or writes no report all exit 2, and none of them
-prints a pass. ``make decks``, which ``make all`` runs, runs the three decks on ``build/gds/esguard.gds``, and CI
-prints their tables in the stage "QA decks".
+prints a pass. ``make decks``, which ``make all`` runs, runs the rings, pairs and hardened decks on
+``build/gds/esguard.gds`` and the static deck on the schematic of every cell, and CI prints their tables in the
+stage "QA decks".
 
 Rings specification
 -------------------
@@ -155,11 +157,41 @@ cell            pairs                         combinations
 The file is validated on load like the rings specification. An unknown key, a missing limit, a wrong unit, a
 combination other than the four, a pair of one net or a pair named twice exits 2.
 
+The static deck
+---------------
+
+``esguard static CDL`` reads a cell's hand-written schematic and finds every storage node that holds its level on
+its own capacitance in some state. Such a node loses its level to leakage and is an easy target for a strike, so
+a hardened library must have none.
+
+The CDL is read in the kit's form: ``.SUBCKT`` and ``.ENDS``, ``*.PININFO`` for the port directions, continuation
+lines, MOS devices of the kit's models and ``X`` instances of other subcircuits of the file, which are
+flattened. Resistors are read as closed switches and capacitors are left out, and the table's note counts both.
+With several subcircuits in the file, every one that no other instantiates is judged, or the one that ``--cell``
+names. A missing file, a file with no subcircuit, an unterminated subcircuit, a port with no direction, an
+instance of an unknown subcircuit and a device model that is not the kit's exit 2.
+
+The deck works at switch level. An NMOS conducts with its gate at 1 and a PMOS with its gate at 0, both ways
+between source and drain. A candidate is every net that drives a gate and is neither a supply nor an input port,
+and every output port unless ``--three-state`` names it (findings R4 and R16 of the design review). The middle
+node of a series stack drives no gate and drops out. For every input vector the deck finds every stable state
+that the cell can hold. Each net with a conducting path to a supply or an input port takes that level, no path
+may join a 1 and a 0, and a net with no such path keeps its level. Only the nets that propagation cannot decide
+are branched on, which in practice are the nets of feedback loops. Power-up can leave the cell in any stable
+state, so all of them count. A candidate with no conducting path to a supply or an input port in some stable
+state has no static hold path, and the table gives the first such state. A cell with two or more stable states
+under one input vector but no candidate exits 2, and so does a cell with an input vector that leaves no stable
+state, which switch level cannot judge.
+
+A scan flip-flop with asynchronous set and reset of 40 devices (``tests/cases/static/sdffrs.cdl``) has 80 stable
+states under its 64 input vectors. ``tests/benchmarks/static_scan.py`` judged it in 0.007 s on a machine with 8
+cores, and the whole command takes about 0.4 s, most of it to start Python.
+
 Results
 -------
 
 The figures below were printed by ``make decks`` in ``make all`` on the six cells of this release. Every check of
-the three decks passed, and no row of ``signoff/pending`` names any of them. The rings deck gave these figures.
+the four decks passed, and no row of ``signoff/pending`` names any of them. The rings deck gave these figures.
 
 ==============  ============  ============  ==================  ==================  ==============  ==============
 cell            NMOS closed   PMOS closed   NMOS to p-tap (um)  PMOS to n-tap (um)  NWell on VDD    p-region on VSS
@@ -186,6 +218,19 @@ cell            pair    NMOS with NMOS    PMOS with PMOS    NMOS with PMOS    PM
 ``detff_c_x1``  A-B     9.650             9.650             10.005            10.005
 ==============  ======  ================  ================  ================  ================
 
+The static deck held every candidate of every cell.
+
+==============  ===================================  =============
+cell            candidates                           stable states
+==============  ===================================  =============
+``inv_x1``      Y                                    2
+``tap_x1``      none                                 1
+``fill_x1``     none                                 1
+``cel2_x1``     Q, Y                                 6
+``detff_c_x1``  A, B, CK, CKB, Q, YA, YB, YQ         12
+``dicelat_x1``  DI, GB, Q, X1, X2, X3, X4            6
+==============  ===================================  =============
+
 In the same run ``esguard drc build/gds/esguard.gds --deck hardened`` found no violation of the kit's rules and
 none of the five hardened rules in any of the six cells. It took 14 s on a machine with 8 cores, most of it in the
 kit's DRC.
@@ -201,15 +246,15 @@ Pending rows
 A deck's miss on a library cell stands only under a row of ``signoff/pending`` of the form
 ``decks:DECK:CELL/ITEM``, where ITEM is the item of the rings table (``closure_nmos`` and so on), the rule of
 the drc table (``kit`` or ``ESG.nw.edge`` and so on) or the pair and combination of the pairs table
-(``X1-X3.nmos-nmos``), and ``*`` may stand in CELL and ITEM. With
+(``X1-X3.nmos-nmos``) or the node of the static table, and ``*`` may stand in CELL and ITEM. With
 ``--pending signoff/pending``, as in ``make all``, a listed miss is shown as open and does not fail, a miss that
 no row lists fails, and a row of the deck under which nothing fails also fails, because it must be removed. No
-row of any of the three decks stands now.
+row of any of the four decks stands now.
 
 Faults
 ------
 
-Three planted faults prove that each deck can fail on the library. Each is a patch in ``tests/faults/`` with a
+Four planted faults prove that each deck can fail on the library. Each is a patch in ``tests/faults/`` with a
 ``[[fault]]`` entry in ``signoff/esguard.toml``, and the faults check of ``signoff run`` applies it to a copy,
 rebuilds the cells and runs the deck's command from ``make all``.
 
@@ -222,12 +267,23 @@ fault                 change                                                    
                       position                                                                    ``ESG.nw.edge``
 ``dice_pair_close``   the X3 X4 strip of ``dicelat_x1`` is drawn mirrored, so that X4's drain     ``esguard pairs``,
                       lies next to the break, 1.15 um from X2's drain in both halves              ``pair too close``
+``keeper_removed``    the A-gated devices of latch LA of ``detff_c_x1`` (MNA4, MNA5, MPA4 and     ``esguard static``,
+                      MPA5) are held off with their gates on the rails, in schematic and layout   ``no static hold path``
 ====================  ==========================================================================  ===============================
 
 On the faulted copy of ``dice_pair_close`` only X2-X4 fails, in its NMOS and its PMOS combination. X1-X3 grows
 to 3.89 um, and every neighbour pair holds 2.99 um or more. The cell keeps its 25 sites and its schematic, and
 ``signoff``'s drc, lvs and abutment checks pass on that copy. Neither the rings deck nor the hardened deck
 reports it.
+
+With ``keeper_removed``, YA is driven only while D equals CK. ``esguard static`` names YA, floating at
+CLK = 0 and D = 1 with YA = 1. The truth bench ``detff_truth`` still gives no mismatch on that copy, because it
+reads each row 1.5 ns after its edge, long before YA has moved. The drift was simulated once in ngspice on the
+netlist that ``signoff extract`` writes for the copy (finding R15). Held at CLK = 0 and D = 1 at tt, with YA
+started at 0 V by ``.ic``, YA rose from 0.0001 V to 0.192 V in 20 us, while YA of the clean cell stayed at
+0.3 uV. Started at the supply instead, the faulted YA fell only 0.117 V in 100 us, because its leakage level
+lies near the supply. ``tests/test_static_drift.py`` runs this comparison. The kit's DRC, LVS and abutment pass
+on the faulted copy.
 
 The NWell edge is moved up and not down. Drawn 0.05 um lower, it leaves a 0.16 um notch under ``tap_x1`` where
 ``signoff``'s drc check places the tap between two inverters, and the kit's NW.b reports that notch.

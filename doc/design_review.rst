@@ -1,17 +1,19 @@
 Design review
 =============
 
-The plan of esguard has had three design reviews. The design review of the first plan raised nine findings
+The plan of esguard has had four design reviews. The design review of the first plan raised nine findings
 (R1 to R9), each shown with a failing case, and the plan was fixed for each. The second review of the plan
 raised two cases, both against decks that are not built yet. The third review read the revised plan with the
-first four cells as built and raised three findings (R10 to R12). The tables below give, for every finding,
+first four cells as built and raised three findings (R10 to R12). The fourth review read the decks static and
+match and the glitch benches against the six cells as built and raised five findings (R13 to R17). The tables below give, for every finding,
 the test or run that is to catch it again, and whether that test exists now or which step of the plan's order
 of work (steps 1 to 11) brings it. Step 1 took the template, ``inv_x1``, ``tap_x1``, ``fill_x1`` and
 ``cel2_x1`` through layout and ``signoff run`` in CI. Step 2 drew ``detff_c_x1`` and ``dicelat_x1``, which are
 in place now with their truth benches and the faults ``clk_swap`` and ``dicelat_q_from_x3``. Step 3 placed and
 routed the block ``rowtest`` (see the Block page). Step 4 has characterised all six cells into Liberty at tt and
 ss, with arcs at both clock edges of ``detff_c_x1`` (see the Characterisation page). Step 6 has built the rings
-deck and the hardened deck with their faults, and step 7 the pairs deck (see :doc:`decks`).
+deck and the hardened deck with their faults, step 7 the pairs deck and step 8 the static deck (see
+:doc:`decks`).
 
 First plan
 ----------
@@ -67,7 +69,11 @@ First plan
        sequential cell with no candidate exits 2
      - the ``keeper_removed`` fault (exit 1, naming node and state), the clean cells (exit 0), and a
        sequential CDL with no candidate (exit 2)
-     - step 8
+     - In place (step 8). The faults check of ``signoff run signoff/esguard.toml`` catches
+       ``keeper_removed``, where ``esguard static`` names YA and a state in which it floats.
+       ``tests/test_static.py`` holds the six library schematics (exit 0), a latch whose feedback is gone
+       (exit 1, naming the node) and a cross-coupled pair whose only nodes are three-state outputs, which
+       stores state with no candidate (exit 2).
    * - R5
      - ``signoff`` does not read a ``clocked_on_also`` group, so a Liberty without the falling-edge arcs still
        passes, and a C-element written as a latch gives OpenSTA warning 1121
@@ -159,7 +165,8 @@ Second review
      - ``static`` takes every output pin as a candidate too, and accepts only a path to a supply or to an
        input pin as a hold path.
      - the keeper removed from a storage node on Q
-     - Not built yet (step 8). The case is on the pending list under ``brief:deck:static``.
+     - In place (step 8). ``tests/test_static.py`` holds a transmission-gate latch whose Q drives no gate
+       inside and has lost its keeper, and ``esguard static`` fails it on Q.
 
 Third review
 ------------
@@ -209,3 +216,65 @@ Third review
      - ``dicelat_area`` and ``dicelat_truth`` pass and their rows are dropped. ``detff_area`` holds for the
        outline, but its row stays, with a reason that starts with 'tool:', because signoff's spec check reads
        the bounding box of the drawn shapes (see the Cells page).
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 22 22 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R13
+     - ``match`` cannot read the independent run from signoff's report, which keeps one figure per row and is
+       emptied at the start of a run. signoff refuses a fault's words when the clean run prints them, and a
+       deck's table lists every node.
+     - high
+     - ``match`` runs ``signoff sim`` for each corner and reads what it prints. A fault's command is the
+       pending-aware run of ``make all``, and its words are those of the violation line.
+     - the ``la_leg_long`` and ``keeper_removed`` entries in the faults check, and a test with a missing
+       figure from ``signoff sim``
+     - The part for ``keeper_removed`` is in place (step 8). Its command is
+       ``esguard static cells/detff_c_x1/detff_c_x1.cdl --pending signoff/pending`` as ``make all`` runs
+       it, and its words are ``no static hold path``, which only a violation line prints. The part for
+       ``match`` comes with step 9.
+   * - R14
+     - The legs of ``detff_c_x1`` are unbalanced as drawn (A 4.58 fF, B 6.78 fF), so a longer LA wire first
+       improves the balance.
+     - high
+     - CK and CKB are not like nets, the clean mismatch stands as a listed miss until the redraw, and
+       ``la_leg_long`` lengthens YA.
+     - ``la_leg_long`` in the faults check, and the listed rows ``decks:match:detff_c_x1/*``
+     - step 9. The locked row ``decks:match:detff_c_x1/*`` is on the pending list.
+   * - R15
+     - A nodeset cannot show a floating node drifting, because ngspice releases it and the node settles at
+       its leakage level from either start.
+     - medium
+     - The second simulation starts the node with ``.ic`` (without ``uic``) and states the state, the level
+       and the time.
+     - the test of the second simulation of ``static``
+     - In place (step 8). ``tests/test_static_drift.py`` holds the ``keeper_removed`` copy of
+       ``detff_c_x1`` at CLK = 0 and D = 1, the state that ``static`` names, with YA started at 0 V by
+       ``.ic``, on the netlist that ``signoff extract`` writes, at tt. YA rises by more than 0.12 V within
+       20 us, while YA of the clean cell stays within 5 mV.
+   * - R16
+     - A latch output that drives no gate inside and loses its keeper floats, yet ``static`` exits 0 when
+       only nets that drive gates are candidates.
+     - medium
+     - Every output port is a candidate unless it is named three-state.
+     - that latch as a case (fails on Q), and a named three-state output (passes)
+     - In place (step 8). Both cases are in ``tests/test_static.py``, and the same three-state output not
+       named fails.
+   * - R17
+     - The locked pending list held no row for the next release's voters, scan options and charge-injection
+       benches, and the project may add only 'tool:' rows.
+     - medium
+     - The locked list holds ``brief:cell:tmr_voter``, ``brief:cell:scan_options`` and
+       ``brief:bench:charge_injection``.
+     - signoff's lock check with those rows copied into ``signoff/pending``
+     - In place. The three rows are copied into ``signoff/pending``, and the lock check passes.

@@ -109,8 +109,9 @@ def main(argv=None):
     pairs.add_argument("--pending", help="pending list whose decks:pairs rows mark misses as open")
     pairs.add_argument("--template", default=argparse.SUPPRESS)
     pairs.set_defaults(run=cmd_pairs)
-    from esguard import drc
+    from esguard import drc, static
     drc.add_parser(commands)
+    static.add_parser(commands)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

@@ -10,7 +10,7 @@ import pytest
 import yaml
 
 from conftest import LIBRARY, ROOT, TEMPLATE, units
-from esguard import drc
+from esguard import drc, pending
 from esguard.errors import InputError
 from esguard.template import load_template
 
@@ -268,8 +268,6 @@ def commands(library, tmp_path_factory):
         "block": ([blk, "--deck", "hardened"], None, None),
         "signoff pending": ([extra], None, "esguard-drc:drc:extra/*   a planted kit violation that signoff lists\n"),
         "listed miss": ([moved, "--deck", "hardened"], LISTED, None),
-        "unlisted miss": ([moved, "--deck", "hardened"], OTHER_DECK, None),
-        "stale row": ([moved, "--deck", "hardened"], LISTED + STALE, None),
     }
     started = {}
     for index, (name, (args, listed, signoff_listed)) in enumerate(cases.items()):
@@ -594,16 +592,30 @@ def test_listed_miss_is_open(commands):
     assert rows(result.stdout, "inv_x1")[3][1:] == ["ESG.nw.edge", "template", "band", "4", "violations", "open"]
 
 
-def test_unlisted_miss_fails(commands):
-    result = commands["unlisted miss"].result()
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert MOVED in result.stdout.splitlines()
-    assert rows(result.stdout, "inv_x1")[3][-1] == "fail"
+# the same verdicts without signoff and KLayout, from a report of each that the test writes
+
+def judged(tmp_path, capsys, listed_rows):
+    path = tmp_path / "pending"
+    path.write_text(listed_rows)
+    kit = {name: [{"name": name, "status": "pass", "text": "no violation"}] for name in ("inv_x1", "tap_x1")}
+    decked = {name: {rule: [] for rule in drc.RULES["hardened"]} for name in ("inv_x1", "tap_x1")}
+    decked["inv_x1"]["ESG.nw.edge"] = ["(2.320, 2.550)-(-0.400, 2.550)"]
+    values = {rule: "value" for rule in drc.RULES["hardened"]}
+    code = drc.print_verdicts(["inv_x1", "tap_x1"], kit, decked, drc.RULES["hardened"], values,
+                              pending.read_rows(path, "drc"))
+    return code, capsys.readouterr().out
 
 
-def test_listed_row_with_nothing_failing_fails(commands):
-    result = commands["stale row"].result()
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert MOVED + " (open)" in result.stdout.splitlines()
-    assert ("drc: pending row decks:drc:tap_x1/ESG.tap.d lists no miss of this run, so it must be removed"
-            in result.stdout.splitlines())
+def test_unlisted_miss_fails(tmp_path, capsys):
+    code, out = judged(tmp_path, capsys, OTHER_DECK)
+    assert code == 1, out
+    assert MOVED in out.splitlines()
+    assert rows(out, "inv_x1")[3][-1] == "fail"
+
+
+def test_listed_row_with_nothing_failing_fails(tmp_path, capsys):
+    code, out = judged(tmp_path, capsys, LISTED + STALE)
+    assert code == 1, out
+    assert MOVED + " (open)" in out.splitlines()
+    assert "drc: pending row decks:drc:tap_x1/ESG.tap.d lists no miss of this run, so it must be removed" \
+        in out.splitlines()

@@ -1,0 +1,16 @@
+* bidirectional pin Y: a three-state inverter drives the complement of A onto it while EN is high, and it
+* drives the output inverter to Z
+.SUBCKT bidir A EN Y Z VDD VSS
+*.PININFO A:I EN:I Y:B Z:O VDD:P VSS:G
+* enable inverter
+MNE ENB EN VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MPE ENB EN VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+* clocked inverter onto Y
+MN1 Y EN n1 VSS sg13_lv_nmos W=0.74u L=0.13u
+MN2 n1 A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP1 Y ENB p1 VDD sg13_lv_pmos W=1.12u L=0.13u
+MP2 p1 A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+* output inverter
+MNZ Z Y VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MPZ Z Y VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS

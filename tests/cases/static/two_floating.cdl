@@ -1,0 +1,21 @@
+* two dynamic stages: XA is written while CK is low and XB while CK is high, and neither has a keeper
+.SUBCKT twodyn CK D QA QB VDD VSS
+*.PININFO CK:I D:I QA:O QB:O VDD:P VSS:G
+* clock inverter
+MNC CKB CK VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MPC CKB CK VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+* stage A: clocked inverter from D onto XA, on while CK is low, and its output inverter
+MNA1 XA CKB na VSS sg13_lv_nmos W=0.74u L=0.13u
+MNA2 na D VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MPA1 XA CK pa VDD sg13_lv_pmos W=1.12u L=0.13u
+MPA2 pa D VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MNQA QA XA VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MPQA QA XA VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+* stage B: clocked inverter from D onto XB, on while CK is high, and its output inverter
+MNB1 XB CK nb VSS sg13_lv_nmos W=0.74u L=0.13u
+MNB2 nb D VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MPB1 XB CKB pb VDD sg13_lv_pmos W=1.12u L=0.13u
+MPB2 pb D VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MNQB QB XB VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MPQB QB XB VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS

@@ -1,0 +1,246 @@
+import re
+
+import pytest
+
+from conftest import LIBRARY, ROOT, esguard
+from esguard.static import read_cdl
+
+
+CASES = ROOT / "tests" / "cases" / "static"
+VIOLATION = re.compile(r"^static: (\S+): (\S+): no static hold path in state (.+)$", re.M)
+
+
+def static(*args):
+    return esguard("static", *args)
+
+
+def case(name):
+    return CASES / f"{name}.cdl"
+
+
+def table(output):
+    """The table rows as {(cell, node): (verdict, first floating state, stable states)}."""
+    rows, cell = {}, None
+    for line in output.splitlines():
+        title = re.fullmatch(r"static: (\S+)", line)
+        if title:
+            cell = title.group(1)
+            continue
+        parts = re.split(r"\s{2,}", line.strip())
+        if cell and len(parts) in (3, 4) and parts[-1].isdigit():
+            state = parts[2] if len(parts) == 4 else ""
+            rows[(cell, parts[0])] = (parts[1], state, int(parts[-1]))
+    return rows
+
+
+def violations(output):
+    return [match.groups() for match in VIOLATION.finditer(output)]
+
+
+def failure(result):
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stderr.startswith("esguard: "), result.stderr
+    assert "Traceback" not in result.stderr
+    assert "no static hold path" not in result.stdout
+    return result.stderr
+
+
+# latches and dynamic stages
+
+def test_latch_with_feedback_holds():
+    result = static(case("latch"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout) == {("latch", node): ("held", "", 6) for node in ("CKB", "Q", "X")}
+    assert violations(result.stdout) == []
+
+
+def test_latch_without_feedback_floats():
+    result = static(case("latch_no_feedback"))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert violations(result.stdout) == [("latch", "X", "CK=0 D=0 CKB=1 Q=0 X=1")]
+    assert table(result.stdout)[("latch", "Q")][0] == "held"
+
+
+def test_latch_output_without_keeper_floats():
+    # Q drives no gate inside, so only its place among the outputs makes it a candidate
+    result = static(case("tg_latch_no_keeper"))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert violations(result.stdout) == [("tglatch", "Q", "CK=0 D=0 CKB=1 Q=Z")]
+
+
+def test_dynamic_stage_floats():
+    result = static(case("c2mos"))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert violations(result.stdout) == [("c2mos", "X", "CK=0 D=0 CKB=1 Q=0 X=1")]
+
+
+def test_transmission_gates_from_ports_drive():
+    result = static(case("tg_mux"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout) == {("tgmux", node): ("held", "", 8) for node in ("SB", "Y", "Z")}
+
+
+def test_bidirectional_port_driven_by_the_cell():
+    # while EN is high the vectors with Y equal to A fight the cell's driver and drop out: 2 of 4, so 6 of 8
+    result = static(case("bidirectional"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout) == {("bidir", "ENB"): ("held", "", 6), ("bidir", "Z"): ("held", "", 6)}
+
+
+@pytest.mark.parametrize("named, code", [(True, 0), (False, 1)], ids=["named", "not named"])
+def test_three_state_output(named, code):
+    result = static(case("tristate"), *(["--three-state", "Y"] if named else []))
+    assert result.returncode == code, result.stdout + result.stderr
+    rows = table(result.stdout)
+    assert rows[("tristate", "ENB")] == ("held", "", 4)
+    if named:
+        assert ("tristate", "Y") not in rows
+    else:
+        assert violations(result.stdout) == [("tristate", "Y", "A=0 EN=0 ENB=1 Y=Z")]
+
+
+def test_two_floating_nodes_in_both_file_orders():
+    results = [static(case(name)) for name in ("two_floating", "two_floating_swapped")]
+    for result in results:
+        assert result.returncode == 1, result.stdout + result.stderr
+        assert violations(result.stdout) == [
+            ("twodyn", "XA", "CK=1 D=0 CKB=0 QA=0 QB=0 XA=1 XB=1"),
+            ("twodyn", "XB", "CK=0 D=0 CKB=1 QA=0 QB=0 XA=1 XB=1"),
+        ]
+        assert list(table(result.stdout)) == [("twodyn", node) for node in ("CKB", "QA", "QB", "XA", "XB")]
+    assert results[0].stdout == results[1].stdout
+
+
+def test_scan_flip_flop_with_set_and_reset_holds():
+    # 16 vectors with SN and RN high hold two states, one latch each phase, and the other 48 one
+    result = static(case("sdffrs"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = table(result.stdout)
+    assert sorted(node for _, node in rows) == ["CKN", "CKP", "M1", "M2", "Q", "S1", "S2", "SEB"]
+    assert set(rows.values()) == {("held", "", 80)}
+
+
+# the library and its mutants
+
+STATES = {"inv_x1": 2, "tap_x1": 1, "fill_x1": 1, "cel2_x1": 6, "detff_c_x1": 12, "dicelat_x1": 6}
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_library_cell_holds(name):
+    # detff_c_x1 holds three states under each vector: one latch is transparent, the other latch and the
+    # output stage hold one of B=0 Q=0, B=1 Q=0 and B=1 Q=1 (or the same with A), and dicelat_x1 holds 0101
+    # and 1010 while G is low
+    result = static(ROOT / "cells" / name / f"{name}.cdl")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert violations(result.stdout) == []
+    rows = table(result.stdout)
+    assert all(verdict == ("held", "", STATES[name]) for verdict in rows.values())
+    if name == "detff_c_x1":
+        assert [node for _, node in rows] == ["A", "B", "CK", "CKB", "Q", "YA", "YB", "YQ"]
+    assert "note: 0 resistors read as closed switches, 0 capacitors left out" in result.stdout
+
+
+MUTANTS = {
+    # YB's pull-down through CKB and B is gone: with CLK low, D low and B high, YB is low and undriven
+    "detff_mnb3_deleted": ("MNB3", "YB", "CLK=0 D=0 A=0 B=1 CK=0 CKB=1 Q=0 YA=1 YB=0 YQ=1"),
+    # YA's pull-up through A and D is gone: with CLK high, D low and A low, YA is high and undriven
+    "detff_mpa6_deleted": ("MPA6", "YA", "CLK=1 D=0 A=0 B=0 CK=1 CKB=0 Q=0 YA=1 YB=1 YQ=1"),
+    # YA's pull-down through CK and A is gone: with CLK high, D low and A high, YA is low and undriven
+    "detff_mna4_gate_vss": ("MNA4", "YA", "CLK=1 D=0 A=1 B=0 CK=1 CKB=0 Q=0 YA=0 YB=1 YQ=1"),
+    # YQ's pull-down through Q and B is gone: with A low and B and Q high, YQ is low and undriven
+    "detff_mnq5_gate_vss": ("MNQ5", "YQ", "CLK=0 D=0 A=0 B=1 CK=0 CKB=1 Q=1 YA=1 YB=0 YQ=0"),
+}
+
+
+@pytest.mark.parametrize("name", MUTANTS)
+def test_detff_mutant_is_one_device_off(name):
+    device = MUTANTS[name][0]
+    clean = read_cdl(ROOT / "cells" / "detff_c_x1" / "detff_c_x1.cdl")["detff_c_x1"].transistors
+    mutant = read_cdl(case(name))["detff_c_x1"].transistors
+    assert [entry for entry in clean if entry not in mutant] == [entry for entry in clean if entry[0] == device]
+    assert [entry[0] for entry in mutant if entry not in clean] in ([], [device])
+
+
+@pytest.mark.parametrize("name", MUTANTS)
+def test_detff_mutant_floats(name):
+    _, node, state = MUTANTS[name]
+    result = static(case(name))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert violations(result.stdout) == [("detff_c_x1", node, state)]
+    assert f"static: detff_c_x1: {node}: no static hold path in state {state}\n" in result.stdout
+
+
+# netlist forms
+
+def test_continuation_lines_and_instances_flattened():
+    # Z is held through R1 alone, so the resistor is read as a closed switch
+    result = static(case("flattened"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout) == {("top", "XB1/n"): ("held", "", 2), ("top", "Z"): ("held", "", 2)}
+    assert "note: 1 resistor read as closed switches, 1 capacitor left out" in result.stdout
+
+
+@pytest.mark.parametrize("cell, code, cells", [
+    (None, 1, ["inv", "dyn"]),
+    ("inv", 0, ["inv"]),
+    ("DYN", 1, ["dyn"]),
+])
+def test_cell_option_picks_one_top(cell, code, cells):
+    result = static(case("two_tops"), *(["--cell", cell] if cell else []))
+    assert result.returncode == code, result.stdout + result.stderr
+    assert re.findall(r"^static: (\w+)$", result.stdout, re.M) == cells
+
+
+def test_cross_coupled_outputs_are_candidates():
+    result = static(case("no_candidate"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout) == {("pair", "N"): ("held", "", 2), ("pair", "P"): ("held", "", 2)}
+
+
+def test_stored_state_without_candidate():
+    message = failure(static(case("no_candidate"), "--three-state", "P", "N"))
+    assert "pair: stores state but has no candidate node" in message
+
+
+# pending rows
+
+def test_listed_miss_is_open(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("decks:static:c2mos/X   dynamic by design\ndecks:static:detff_c_x1/YA   another cell's run\n")
+    result = static(case("c2mos"), "--pending", listed)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout)[("c2mos", "X")][0] == "floats (open)"
+    assert "static: c2mos: X: no static hold path in state CK=0 D=0 CKB=1 Q=0 X=1 (open)" in result.stdout
+    assert "static: 2 passed, 0 failed, 1 open, 0 n/a, 0 stale pending rows" in result.stdout
+
+
+def test_listed_row_with_nothing_failing_fails(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("decks:static:c2mos/X   dynamic by design\ndecks:static:c2mos/Q   nothing fails here\n")
+    result = static(case("c2mos"), "--pending", listed)
+    assert result.returncode == 1
+    assert "pending row decks:static:c2mos/Q lists no miss of this run, so it must be removed" in result.stdout
+
+
+# bad input
+
+@pytest.mark.parametrize("name, expected", [
+    ("absent", "absent.cdl: CDL file not found"),
+    ("no_subcircuit", "no_subcircuit.cdl: no .SUBCKT in the file"),
+    ("unterminated", "unterminated.cdl:2: .SUBCKT inv has no .ENDS"),
+    ("no_direction", "no_direction.cdl:2: port Y of inv has no direction in *.PININFO"),
+    ("wrong_kit", "wrong_kit.cdl:4: MN1: model nokit_nmos is not one of the kit's MOS models"),
+    ("unknown_instance", "unknown_instance.cdl:4: X1 instantiates inv, which is no subcircuit of this file"),
+    ("diode", "diode.cdl:6: cannot read 'DD1 VSS A dantenna m=1 w=780n l=780n'"),
+    ("ratioed", "pseudo: no stable state under A=1"),
+])
+def test_bad_netlist(name, expected):
+    assert expected in failure(static(case(name)))
+
+
+@pytest.mark.parametrize("option, expected", [
+    (["--cell", "buf"], "no subcircuit buf"),
+    (["--three-state", "A"], "--three-state A: no output port of that name in tristate"),
+])
+def test_bad_option(option, expected):
+    assert expected in failure(static(case("tristate"), *option))
