@@ -66,6 +66,26 @@ class Build:
         return (self.out / "lef" / f"{name}.lef").read_text()
 
 
+class Sketch:
+    """A one-cell layout drawn in um on the template's layers, written as GDS for a deck."""
+
+    def __init__(self, name="case"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.layers = yaml.safe_load(TEMPLATE.read_text())["layers"]
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*self.layers[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.layout.layer(*self.layers["Metal1.text"])).insert(db.DText(text, db.DTrans(x, y)))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
 def units(value):
     return int(round(value * 1000))
 

@@ -3,28 +3,18 @@ import re
 import shutil
 import subprocess
 
-import klayout.db as db
 import pytest
 import yaml
 
-from conftest import ROOT, TEMPLATE, esguard
+from conftest import ROOT, Sketch, esguard
 
 
-LAYERS = yaml.safe_load(TEMPLATE.read_text())["layers"]
 SPEC = ROOT / "spec" / "pairs.yaml"
 LIMIT = yaml.safe_load(SPEC.read_text())["pair_limit"]["min"]
 
 
-class Sketch:
+class Drawing(Sketch):
     """A one-cell layout of labelled drain diffusions, drawn in um."""
-
-    def __init__(self, name="case"):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def add(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
 
     def drain(self, net, kind, x1, y1, x2, y2, contact_x=None):
         """A drain diffusion with a contact and a Metal1 pad at contact_x (default its left end), labelled."""
@@ -36,16 +26,12 @@ class Sketch:
         y = (y1 + y2) / 2
         self.add("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         self.add("Metal1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.cell.shapes(self.layout.layer(*LAYERS["Metal1.text"])).insert(db.DText(net, db.DTrans(x, y)))
+        self.label(net, x, y)
         return x, y
 
     def wire(self, *points):
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             self.add("Metal1", min(x1, x2) - 0.08, min(y1, y2) - 0.08, max(x1, x2) + 0.08, max(y1, y2) + 0.08)
-
-    def write(self, path):
-        self.layout.write(str(path))
-        return path
 
 
 def spec_file(tmp_path, pairs, limit=LIMIT, cell="case"):
@@ -83,7 +69,7 @@ def failure(result):
 @pytest.mark.parametrize("offset, code", [(0.005, 0), (-0.005, 1)], ids=["inside", "past"])
 def test_same_type_pair_at_the_limit(tmp_path, kind, offset, code):
     gap = round(LIMIT + offset, 3)
-    sketch = Sketch()
+    sketch = Drawing()
     sketch.drain("P", kind, 0, 0, 0.5, 0.5)
     sketch.drain("Q", kind, 0.5 + gap, 0, 1.0 + gap, 0.5)
     gds = sketch.write(tmp_path / "case.gds")
@@ -98,7 +84,7 @@ def test_same_type_pair_at_the_limit(tmp_path, kind, offset, code):
 def mixed(tmp_path, gap):
     """P's NMOS drain lies gap below Q's PMOS drain; the same-type drains and P's PMOS against Q's NMOS lie
     at least 2.5 um apart."""
-    sketch = Sketch()
+    sketch = Drawing()
     p_n = sketch.drain("P", "nmos", 0, 0, 1.0, 0.5)
     p_p = sketch.drain("P", "pmos", 0, 3.5 + gap, 1.0, 4.0 + gap)
     sketch.wire(p_n, p_p)
@@ -131,7 +117,7 @@ def test_mixed_pair_is_measured_one_way_only(tmp_path):
 
 @pytest.mark.parametrize("order", ["near first", "far first"])
 def test_least_spacing_of_two_drains(tmp_path, order):
-    sketch = Sketch()
+    sketch = Drawing()
     boxes = [(0, 0, 0.5, 0.5), (0, 3.0, 0.5, 3.5)]
     points = [sketch.drain("P", "nmos", *box) for box in (boxes if order == "near first" else boxes[::-1])]
     sketch.wire(*points)
@@ -153,7 +139,7 @@ def test_least_spacing_of_two_drains(tmp_path, order):
 def test_diagonal_spacing(tmp_path):
     # corners 1.2 and 1.6 um apart in x and y: 2.0 um, scaled just past the limit
     dx, dy = 0.6 * (LIMIT - 0.005), 0.8 * (LIMIT - 0.005)
-    sketch = Sketch()
+    sketch = Drawing()
     sketch.drain("P", "nmos", 0, 0, 0.5, 0.5)
     sketch.drain("Q", "nmos", 0.5 + dx, 0.5 + dy, 1.0 + dx, 1.0 + dy)
     result = pairs("case", "--gds", sketch.write(tmp_path / "case.gds"), "--spec",
@@ -165,7 +151,7 @@ def test_diagonal_spacing(tmp_path):
 def test_gate_splits_a_diffusion(tmp_path):
     # one Activ strip with a gate across it: only the part left of the gate, which P's contact reaches, is
     # P's drain, so Q lies 2.13 um right of it and 0.5 um up, not 0.5 um above the far part
-    sketch = Sketch()
+    sketch = Drawing()
     sketch.drain("P", "nmos", 0, 0, 3.0, 0.5)
     sketch.add("GatPoly", 0.8, -0.2, 0.93, 0.7)
     sketch.drain("Q", "nmos", 2.93, 1.0, 3.43, 1.5)
@@ -219,7 +205,7 @@ def test_detff_c_x1_by_hand(library):
 # pending rows
 
 def test_listed_miss_is_open_and_stale_row_fails(tmp_path):
-    sketch = Sketch()
+    sketch = Drawing()
     sketch.drain("P", "nmos", 0, 0, 0.5, 0.5)
     sketch.drain("Q", "nmos", 1.5, 0, 2.0, 0.5)
     gds = sketch.write(tmp_path / "case.gds")
@@ -238,7 +224,7 @@ def test_listed_miss_is_open_and_stale_row_fails(tmp_path):
 # bad input
 
 def two_drains(tmp_path, second_label="Q"):
-    sketch = Sketch()
+    sketch = Drawing()
     sketch.drain("P", "nmos", 0, 0, 0.5, 0.5)
     sketch.drain(second_label, "nmos", 3.0, 0, 3.5, 0.5)
     return sketch.write(tmp_path / "case.gds")

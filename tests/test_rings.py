@@ -7,35 +7,13 @@ import klayout.db as db
 import pytest
 import yaml
 
-from conftest import ROOT, TEMPLATE, esguard
+from conftest import ROOT, Sketch, esguard
 
 
-LAYERS = yaml.safe_load(TEMPLATE.read_text())["layers"]
 SPEC = ROOT / "spec" / "rings.yaml"
 LIMIT = yaml.safe_load(SPEC.read_text())["tap_distance"]["max"]
 FRAME = 4.0
 STRIPE = 0.30
-
-
-class Sketch:
-    """A one-cell layout drawn in um, written as GDS for the deck."""
-
-    def __init__(self, name="case"):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def add(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
-
-    def label(self, text, x, y):
-        index = self.layout.layer(*LAYERS["Metal1.text"])
-        self.cell.shapes(index).insert(db.DText(text, db.DTrans(x, y)))
-
-    def write(self, path):
-        self.layout.write(str(path))
-        return path
 
 
 def frame(sketch, kind, cut=None):
@@ -48,7 +26,7 @@ def frame(sketch, kind, cut=None):
     if cut:
         activ -= db.Region(db.Box(*(int(round(value * 1000)) for value in cut)))
     for polygon in activ.merged().each():
-        sketch.cell.shapes(sketch.layout.layer(*LAYERS["Activ"])).insert(polygon)
+        sketch.cell.shapes(sketch.layout.layer(*sketch.layers["Activ"])).insert(polygon)
     if kind == "nmos":
         for stripe in stripes:
             sketch.add("pSD", *stripe)
@@ -232,7 +210,7 @@ def test_ring_of_the_other_type_is_open(tmp_path):
     # an n-ring, in an NWell frame of its own, around an NMOS
     sketch = Sketch()
     frame(sketch, "pmos")
-    sketch.cell.clear(sketch.layout.layer(*LAYERS["NWell"]))
+    sketch.cell.clear(sketch.layout.layer(*sketch.layers["NWell"]))
     for stripe in [(-0.5, -0.5, FRAME + 0.5, 0.8), (-0.5, FRAME - 0.8, FRAME + 0.5, FRAME + 0.5),
                    (-0.5, -0.5, 0.8, FRAME + 0.5), (FRAME - 0.8, -0.5, FRAME + 0.5, FRAME + 0.5)]:
         sketch.add("NWell", *stripe)
