@@ -41,35 +41,37 @@ Figures
 -------
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
-pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the QA decks. The library held
-``inv_x1``, ``tap_x1``, ``fill_x1``, ``cel2_x1``, ``detff_c_x1`` and ``dicelat_x1``, all six characterised at
-tt and ss (126 ngspice decks), ``esguard rings`` and ``esguard drc --deck hardened`` ran on the library, the
-benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` ran at tt and ss, the faults ``cel2_hold_lost``,
-``clk_swap``, ``dicelat_q_from_x3``, ``falling_arc_dropped``, ``ring_open`` and ``nwell_edge_moved`` were
-planted, and the block ``rowtest`` (1002 instances) was placed, routed, streamed and judged by ``routed``. The
-stages took 1098 s together.
+pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the rings, hardened, pairs and static
+decks. The library held ``inv_x1``, ``tap_x1``, ``fill_x1``, ``cel2_x1``, ``detff_c_x1`` and ``dicelat_x1``, all
+six characterised at tt and ss (126 ngspice decks). The four decks ran on the library, and the benches
+``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` ran at tt and ss. The faults ``cel2_hold_lost``,
+``clk_swap``, ``dicelat_q_from_x3``, ``falling_arc_dropped``, ``ring_open``, ``nwell_edge_moved``,
+``dice_pair_close`` and ``keeper_removed`` were planted, and the block ``rowtest`` (1002 instances) was placed,
+routed, streamed and judged by ``routed``. The stages took 1173 s together.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
 set-up                                      34         180
 build all cells                             3          180
-QA decks                                    26         180
-extract and characterise                    607        1200
+QA decks                                    33         180
+extract and characterise                    634        1200
 route and stream                            13         300
-``signoff run``, with faults                184        660
-pytest                                      231        300
+``signoff run``, with faults                202        660
+pytest                                      254        300
 ==========================================  =========  ==========
 
 All stages were within their limits, and ``make budget`` exited with 0. The sign-off ended in ``SIGNOFF OPEN``,
 with spec open for the glitch benches, the held-state currents and ``detff_area``, and its faults check took
-81 s for the six faults. The 299 pytest cases passed. In a separate pytest run pinned to two cores, the set-up of
+95 s for the eight faults. The 383 pytest cases passed. The pytest stage is the closest to its limit, at 85% of
+it. In an earlier pytest run pinned to two cores, before the pairs and static decks, the set-up of
 ``tests/test_drc.py``, which starts its KLayout and ``signoff`` cases together, took 126 s of the 238 s.
 
-The same stages do not always take the same time here. In the run before the QA decks were added, the
-characterisation took 904 s, with the same decks, and in an earlier run of that release 1164 s, before the
-flip-flop's delay and hold routes started from the settled state and ``cel2_x1`` dropped its second route.
-``cel2_x1``'s unchanged delay decks took 332 s in one ``make budget`` run and 424 s in another, 40 minutes later.
-That run's characterisation took 1790 s of ngspice time on the two cores: ``detff_c_x1``'s setup, hold and
-pulse-width tables 562 s and its delay tables 408 s, ``dicelat_x1``'s delay tables 287 s and its constraint
-tables 170 s, ``cel2_x1``'s delay tables 152 s, and the input-power and inverter tables the rest.
+The same stages do not always take the same time here. With the same ngspice decks, the characterisation took
+607 s in a run made when only the rings and hardened decks had been added, and 904 s in the run before any deck
+was added. That run's characterisation took 1790 s of ngspice time on the two cores: ``detff_c_x1``'s setup,
+hold and pulse-width tables 562 s and its delay tables 408 s, ``dicelat_x1``'s delay tables 287 s and its
+constraint tables 170 s, ``cel2_x1``'s delay tables 152 s, and the input-power and inverter tables the rest. An
+earlier run of that release took 1164 s, before the flip-flop's delay and hold routes started from the settled
+state and ``cel2_x1`` dropped its second route, and ``cel2_x1``'s unchanged delay decks took 332 s in one
+``make budget`` run and 424 s in another, 40 minutes later.

@@ -218,14 +218,15 @@ cell            pair    NMOS with NMOS    PMOS with PMOS    NMOS with PMOS    PM
 ``detff_c_x1``  A-B     9.650             9.650             10.005            10.005
 ==============  ======  ================  ================  ================  ================
 
-The static deck held every candidate of every cell.
+The static deck held every candidate of every cell. A cell without candidates prints an empty table, so its
+count of stable states is not shown.
 
 ==============  ===================================  =============
 cell            candidates                           stable states
 ==============  ===================================  =============
 ``inv_x1``      Y                                    2
-``tap_x1``      none                                 1
-``fill_x1``     none                                 1
+``tap_x1``      none                                 none printed
+``fill_x1``     none                                 none printed
 ``cel2_x1``     Q, Y                                 6
 ``detff_c_x1``  A, B, CK, CKB, Q, YA, YB, YQ         12
 ``dicelat_x1``  DI, GB, Q, X1, X2, X3, X4            6
