@@ -51,7 +51,7 @@ Vsb b_closed 0 pwl(0 1
 
 .control
 tran 5p 88n 0 5p
-linearize v(q) v(vdd)
+linearize v(q) v(vdd) i(vdd)
 
 * expected Q by row
 * Rows 0 to 8 drive both inputs and enter each hold row from both sides. A floats at 1 in rows 10 to 12 and
@@ -63,12 +63,23 @@ compose expected values 0 0 1 1 0 0 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0
 let high = 0.9 * v(vdd)[0]
 let low = 0.1 * v(vdd)[0]
 let mismatches = 0
+let idd_na = vector(length(expected)) * 0 - 1
 let row = 0
 while row lt length(expected)
   let k = floor((2.5n + 4n * row) / 5p + 0.5)
   let level = v(q)[k]
   let mismatches = mismatches + (expected[row] eq 1) * (level lt high) + (expected[row] eq 0) * (level gt low)
+
+  * supply current, in nA
+  * Read at the sample, 2 ns after the row's input edge, where the inputs, switches and Q are still, so
+  * Cq, Ca and Cb draw nothing from Vdd. Middle nodes of the series pairs that an edge leaves floating
+  * drain for tens of nanoseconds, which the reading includes. A sample that cannot be read stays at -1.
+  let idd_na[row] = -1e9 * i(vdd)[k]
   let row = row + 1
 end
 echo mismatches = $&mismatches
+
+* largest supply current
+let iddq_max_na = vecmax(idd_na)
+echo iddq_max_na = $&iddq_max_na
 .endc

@@ -24,7 +24,7 @@ Vd D 0 pwl(0 0 5n 0 5.08n {vdd} 7n {vdd} 7.08n 0
 
 .control
 tran 5p 53n 0 5p
-linearize v(clk) v(d) v(q) v(xdut.a) v(xdut.b) v(vdd)
+linearize v(clk) v(d) v(q) v(xdut.a) v(xdut.b) v(vdd) i(vdd)
 
 * edges after the set-up, the expected A, B, Q and the sample delay
 compose edge values 3n 5n 7n 9n 11n 13n 15n 17n 21n 23n 25n 27n 29n 33n 35n 39n 41n 43n 45n 47n 51n
@@ -38,6 +38,7 @@ let settle = 1.5n
 * Every row but 00 and 11 needs Q unchanged since the previous sample.
 let reached = vector(8) * 0
 let mismatches = 0
+let idd_na = vector(length(edge)) * 0 - 1
 let previous_q = -1
 let i = 0
 while i lt length(edge)
@@ -54,6 +55,12 @@ while i lt length(edge)
   let data = v(d)[k] gt 0.5 * v(vdd)[k]
 
   let mismatches = mismatches + (level_a ne expect_a[i]) + (level_b ne expect_b[i]) + (level_q ne expect_q[i])
+
+  * supply current, in nA
+  * Read at the sample, where D, CLK and Q have been still since the edge, so Cq and the inputs draw
+  * nothing from Vdd. Middle nodes of the series pairs that an edge leaves floating drain for tens of
+  * nanoseconds, which the reading includes. A sample that cannot be read stays at -1.
+  let idd_na[i] = -1e9 * i(vdd)[k]
 
   let hold = level_q eq previous_q
   let la_off = data ne clock
@@ -73,6 +80,10 @@ end
 
 let mismatches = mismatches + length(reached) * mean(reached eq 0)
 print mismatches
+
+* largest supply current
+let iddq_max_na = vecmax(idd_na)
+print iddq_max_na
 .endc
 
 .end

@@ -32,7 +32,7 @@ Vd D 0 pwl(0 0 5n 0 5.08n {vdd}
 
 .control
 tran 5p 80n 0 5p
-linearize v(q) v(vdd)
+linearize v(q) v(vdd) i(vdd)
 
 * the edges, in order, and Q expected 1.5 ns after each: D while G is high, the value at the last fall of
 * G while G is low
@@ -45,12 +45,22 @@ let settle = 1.5n
 let high = 0.9 * v(vdd)[0]
 let low = 0.1 * v(vdd)[0]
 let mismatches = 0
+let idd_na = vector(length(edge)) * 0 - 1
 let row = 0
 while row lt length(edge)
   let k = floor((edge[row] + settle) / 5p + 0.5)
   let level = v(q)[k]
   let mismatches = mismatches + (expected[row] eq 1) * (level lt high) + (expected[row] eq 0) * (level gt low)
+
+  * supply current, in nA
+  * Read at the sample, where D, G and Q have been still since the edge, so Cq and the inputs draw
+  * nothing from Vdd. A sample that cannot be read stays at -1.
+  let idd_na[row] = -1e9 * i(vdd)[k]
   let row = row + 1
 end
 echo mismatches = $&mismatches
+
+* largest supply current
+let iddq_max_na = vecmax(idd_na)
+echo iddq_max_na = $&iddq_max_na
 .endc

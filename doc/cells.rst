@@ -56,12 +56,12 @@ layout. It is never derived from the layout. Every cell has the supply ports VDD
 
 In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock, logic,
 liberty, arcs and faults pass on these six cells at tt and ss (see the Characterisation page for the Liberty
-files), the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` pass at tt and ss, and ``routed``
-passes on the block ``rowtest`` (see the Block page). The run ends in ``SIGNOFF OPEN``, with spec open, because the
-glitch benches are not built yet. The spec row
-``detff_area`` is open too, because signoff's spec check measures the bounding box of the drawn shapes, with
-the NWell past the cell's sides, and not the cell's outline (see the ``detff_c_x1`` section). ``dicelat_area``
-passes even on that bounding box.
+files), the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` and the glitch benches
+``detff_glitch2`` and ``detff_glitch4`` pass at tt and ss with the held-state current of each truth bench (see
+the Benches page), and ``routed`` passes on the block ``rowtest`` (see the Block page). The run ends in
+``SIGNOFF OPEN``, with spec open only for the row ``detff_area``, because signoff's spec check measures the
+bounding box of the drawn shapes, with the NWell past the cell's sides, and not the cell's outline (see the
+``detff_c_x1`` section). ``dicelat_area`` passes even on that bounding box.
 
 Device sizes
 ------------

@@ -10,6 +10,7 @@ cells are drawn on one row template with guard rings of their own.
    template
    cells
    characterisation
+   benches
    decks
    block
    design_review
