@@ -66,6 +66,14 @@ class Build:
         return (self.out / "lef" / f"{name}.lef").read_text()
 
 
+def failure(result):
+    """The message of a command that refused its input: exit 2 and one line of its own, no traceback."""
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stderr.startswith("esguard: "), result.stderr
+    assert "Traceback" not in result.stderr
+    return result.stderr
+
+
 class Sketch:
     """A one-cell layout drawn in um on the template's layers, written as GDS for a deck."""
 

@@ -4,18 +4,11 @@ import runpy
 import klayout.db as db
 import pytest
 
-from conftest import LIBRARY, ROOT
+from conftest import LIBRARY, ROOT, failure
 
 
 MACRO = re.compile(r"^MACRO (\S+)\n(.*?)^END \1\n", re.M | re.S)
 SIZE = re.compile(r"^\s*SIZE (\S+) BY (\S+) ;$", re.M)
-
-
-def failure(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stderr.startswith("esguard: "), result.stderr
-    assert "Traceback" not in result.stderr
-    return result.stderr
 
 
 def edit(path, old, new):

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from conftest import LIBRARY, ROOT, TEMPLATE, units
+from conftest import LIBRARY, ROOT, TEMPLATE, failure, units
 from esguard import drc, pending
 from esguard.errors import InputError
 from esguard.template import load_template
@@ -462,13 +462,6 @@ def test_top_cell_without_kit_item():
 
 
 # bad input
-
-def failure(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stderr.startswith("esguard: "), result.stderr
-    assert "Traceback" not in result.stderr
-    return result.stderr
-
 
 @pytest.fixture
 def lef(library):

@@ -1,12 +1,6 @@
 import pytest
 
-from conftest import ROOT
-
-
-def failure(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stderr.startswith("esguard: "), result.stderr
-    return result.stderr
+from conftest import ROOT, failure
 
 
 def rewrite(path, old, new):

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 import yaml
 
-from conftest import ROOT, Sketch, esguard
+from conftest import ROOT, Sketch, esguard, failure
 
 
 SPEC = ROOT / "spec" / "pairs.yaml"
@@ -54,13 +54,6 @@ def table(output):
         if len(parts) == 6 and re.fullmatch(r"\d+\.\d{3}", parts[3]):
             rows[(parts[0], parts[1], parts[2])] = (float(parts[3]), parts[5])
     return rows
-
-
-def failure(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stderr.startswith("esguard: "), result.stderr
-    assert "Traceback" not in result.stderr
-    return result.stderr
 
 
 # same-type pairs at the limit

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from conftest import ROOT, Sketch, esguard
+from conftest import ROOT, Sketch, esguard, failure
 
 
 SPEC = ROOT / "spec" / "rings.yaml"
@@ -75,13 +75,6 @@ def rows(output, cell="case"):
         check, measured, limit, verdict = re.split(r"\s{2,}", line.strip())
         found[check] = (measured, verdict)
     return found
-
-
-def failure(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stderr.startswith("esguard: "), result.stderr
-    assert "Traceback" not in result.stderr
-    return result.stderr
 
 
 # the library

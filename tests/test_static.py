@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import LIBRARY, ROOT, esguard
+from conftest import LIBRARY, ROOT, esguard, failure
 from esguard.static import read_cdl
 
 
@@ -37,12 +37,10 @@ def violations(output):
     return [match.groups() for match in VIOLATION.finditer(output)]
 
 
-def failure(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stderr.startswith("esguard: "), result.stderr
-    assert "Traceback" not in result.stderr
+def refused(result):
+    message = failure(result)
     assert "no static hold path" not in result.stdout
-    return result.stderr
+    return message
 
 
 # latches and dynamic stages
@@ -198,7 +196,7 @@ def test_cross_coupled_outputs_are_candidates():
 
 
 def test_stored_state_without_candidate():
-    message = failure(static(case("no_candidate"), "--three-state", "P", "N"))
+    message = refused(static(case("no_candidate"), "--three-state", "P", "N"))
     assert "pair: stores state but has no candidate node" in message
 
 
@@ -235,7 +233,7 @@ def test_listed_row_with_nothing_failing_fails(tmp_path):
     ("ratioed", "pseudo: no stable state under A=1"),
 ])
 def test_bad_netlist(name, expected):
-    assert expected in failure(static(case(name)))
+    assert expected in refused(static(case(name)))
 
 
 @pytest.mark.parametrize("option, expected", [
@@ -243,4 +241,4 @@ def test_bad_netlist(name, expected):
     (["--three-state", "A"], "--three-state A: no output port of that name in tristate"),
 ])
 def test_bad_option(option, expected):
-    assert expected in failure(static(case("tristate"), *option))
+    assert expected in refused(static(case("tristate"), *option))

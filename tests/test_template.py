@@ -5,16 +5,11 @@ from pathlib import Path
 import pytest
 import yaml
 
+from conftest import failure
+
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "cells" / "template.yaml"
-
-
-def failure(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stderr.startswith("esguard: "), result.stderr
-    assert "Traceback" not in result.stderr
-    return result.stderr
 
 
 def pin_rects(lef, pin):
