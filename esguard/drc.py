@@ -15,8 +15,7 @@ from tabulate import tabulate
 from esguard import pending
 from esguard.errors import InputError
 from esguard.gds import read_layout
-from esguard.spec import KIT, RINGS, load_spec
-from esguard.template import load_template
+from esguard.spec import KIT, RINGS, load_deck_template, load_spec
 
 
 NAME = "esguard-drc"
@@ -200,9 +199,7 @@ def run_deck(deck, gds, cell, row, report, template="cells/template.yaml", spec=
     return {rule: found[rule] for rule in rules}
 
 
-def check_kit(template):
-    if template["kit"] != KIT:
-        raise InputError(f"{template.path}: the decks know the layers of {KIT} only, not {template['kit']!r}")
+def check_kit():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise InputError("PDK_ROOT is not set, so the kit cannot be found")
@@ -273,8 +270,8 @@ def print_verdicts(names, kit, decked, words, values, listed):
 
 
 def run(args):
-    template = load_template(getattr(args, "template", "cells/template.yaml"))
-    check_kit(template)
+    template = load_deck_template(getattr(args, "template", "cells/template.yaml"))
+    check_kit()
     spec = load_spec(args.spec, RINGS)
     deck = None
     if args.deck is not None:

@@ -21,6 +21,12 @@ def read_layout(path):
     return layout, sorted(tops, key=lambda cell: cell.name)
 
 
+def place(box, dbu):
+    """A box in dbu as (left, bottom)-(right, top) in um."""
+    return (f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-"
+            f"({box.right * dbu:.3f}, {box.top * dbu:.3f})")
+
+
 def region(layout, cell, layer):
     """The merged shapes of one (layer, datatype) pair in a cell and all below it."""
     index = layout.find_layer(*layer)

@@ -6,11 +6,10 @@ import klayout.db as db
 from tabulate import tabulate
 
 from esguard.errors import InputError
-from esguard.gds import read_layout, region
+from esguard.gds import place, read_layout, region
 from esguard.nets import Nets
 from esguard.pending import close, judge, read_rows
-from esguard.spec import Limit, check_value, load_spec
-from esguard.template import load_template
+from esguard.spec import Limit, check_value, load_deck_template
 from esguard.yamlfile import read_yaml, validate
 
 
@@ -128,11 +127,6 @@ class Cell:
         return found
 
 
-def place(polygon, dbu):
-    box = polygon.bbox()
-    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f})"
-
-
 def measure(cell, pairs):
     """Rows of (item, pair, combination, spacing in um, limit, finding) for every combination of every pair."""
     rows = []
@@ -145,18 +139,16 @@ def measure(cell, pairs):
             value = distance * cell.dbu
             finding = None
             if not pair.spacing.holds(value):
-                finding = (f"pair too close: {pair.first} {first_kind} drain at {place(a, cell.dbu)} and "
-                           f"{pair.second} {second_kind} drain at {place(b, cell.dbu)} are {value:.3f} um apart, "
-                           f"less than {pair.spacing.value:g} um")
+                finding = (f"pair too close: {pair.first} {first_kind} drain at {place(a.bbox(), cell.dbu)} and "
+                           f"{pair.second} {second_kind} drain at {place(b.bbox(), cell.dbu)} are {value:.3f} um "
+                           f"apart, less than {pair.spacing.value:g} um")
             rows.append((f"{pair.name}.{combination}", pair.name, combination, value, pair.spacing, finding))
     return rows
 
 
 def run(names, gds, spec_path, template_path, pending=None, out=sys.stdout):
     cells = load_pairs(spec_path)
-    template = load_template(template_path)
-    if template["kit"] != "ihp-sg13g2":
-        raise InputError(f"{template.path}: the decks know the layers of ihp-sg13g2 only, not {template['kit']!r}")
+    template = load_deck_template(template_path)
     layout, tops = read_layout(gds)
     listed = read_rows(pending, "pairs")
     by_name = {top.name: top for top in tops}

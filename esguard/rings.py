@@ -5,11 +5,10 @@ import klayout.db as db
 from tabulate import tabulate
 
 from esguard.errors import InputError
-from esguard.gds import read_layout, region
+from esguard.gds import place, read_layout, region
 from esguard.nets import Nets
 from esguard.pending import close, judge, read_rows
-from esguard.spec import RINGS, load_spec
-from esguard.template import load_template
+from esguard.spec import RINGS, load_deck_template, load_spec
 
 
 CIRCLE_POINTS = 128
@@ -20,20 +19,6 @@ LARGEST_GAP = 2.0
 GAP_STEP = 0.1
 TYPES = (("nmos", "ptap", "p-ring"), ("pmos", "ntap", "n-ring"))
 NAMES = {"ptap": "p-tap", "ntap": "n-tap"}
-
-
-def um(value, dbu):
-    return value * dbu
-
-
-def place(box, dbu):
-    return (f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-"
-            f"({box.right * dbu:.3f}, {box.top * dbu:.3f})")
-
-
-def point(box, dbu):
-    centre = box.center()
-    return f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f})"
 
 
 class Cell:
@@ -264,7 +249,7 @@ def check_cell(cell, spec):
 
 def run(gds, spec_path, template_path, pending=None, out=sys.stdout):
     spec = load_spec(spec_path, RINGS)
-    template = load_template(template_path)
+    template = load_deck_template(template_path)
     layout, tops = read_layout(gds)
     rows = read_rows(pending, "rings")
 

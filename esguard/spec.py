@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from esguard.errors import InputError
+from esguard.template import load_template
 from esguard.yamlfile import read_yaml, validate
 
 
@@ -71,6 +72,14 @@ def check_value(value, kind, where):
     if not isinstance(value, kind) or isinstance(value, bool) or value == "":
         raise InputError(f"{where}: expected {kind.__name__}, got {value!r}")
     return value
+
+
+def load_deck_template(path):
+    """The row template, whose layers the decks read, refused unless it is drawn for the kit they know."""
+    template = load_template(path)
+    if template["kit"] != KIT:
+        raise InputError(f"{template.path}: the decks know the layers of {KIT} only, not {template['kit']!r}")
+    return template
 
 
 def load_spec(path, schema):

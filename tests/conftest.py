@@ -74,6 +74,24 @@ def failure(result):
     return result.stderr
 
 
+def extract(root, cells):
+    """The netlists that signoff extracts, in a project root of their own, from {name: (cell folder, GDS)}."""
+    (root / "signoff").mkdir(parents=True)
+    for path in ("esguard.toml", "esguard.limits.toml"):
+        shutil.copy(ROOT / "signoff" / path, root / "signoff" / path)
+    (root / "build" / "gds").mkdir(parents=True)
+    netlists = {}
+    for name, (folder, gds) in cells.items():
+        shutil.copytree(folder, root / "cells" / name)
+        shutil.copy(gds, root / "build" / "gds" / f"{name}.gds")
+        done = subprocess.run(["signoff", "extract", "signoff/esguard.toml", name], cwd=root,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+        assert done.returncode == 0, done.stdout + done.stderr
+        netlists[name] = root / "build" / "extracted" / f"{name}.spice"
+        assert netlists[name].is_file(), done.stdout
+    return netlists
+
+
 class Sketch:
     """A one-cell layout drawn in um on the template's layers, written as GDS for a deck."""
 

@@ -1,12 +1,10 @@
 import re
-import shutil
-import subprocess
 
 import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import ROOT
+from conftest import ROOT, extract
 from esguard.characterize.corner import model_lines, read_corners
 from esguard.characterize.ngspice import run_deck
 
@@ -21,21 +19,9 @@ NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?\d+)?"
 @pytest.fixture(scope="module")
 def extracted(library, tmp_path_factory):
     """inv_x1 and detff_c_x1 as signoff extracts them, in a root of their own."""
-    root = tmp_path_factory.mktemp("glitch_root")
-    (root / "signoff").mkdir()
-    for path in ("esguard.toml", "esguard.limits.toml"):
-        shutil.copy(ROOT / "signoff" / path, root / "signoff" / path)
-    (root / "build" / "gds").mkdir(parents=True)
-    netlists = {}
-    for name in ("inv_x1", "detff_c_x1"):
-        shutil.copytree(ROOT / "cells" / name, root / "cells" / name)
-        shutil.copy(library.out / "gds" / f"{name}.gds", root / "build" / "gds" / f"{name}.gds")
-        done = subprocess.run(["signoff", "extract", "signoff/esguard.toml", name], cwd=root,
-                              capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, done.stdout + done.stderr
-        netlists[name] = root / "build" / "extracted" / f"{name}.spice"
-        assert netlists[name].is_file(), done.stdout
-    return netlists
+    cells = {name: (ROOT / "cells" / name, library.out / "gds" / f"{name}.gds")
+             for name in ("inv_x1", "detff_c_x1")}
+    return extract(tmp_path_factory.mktemp("glitch_root"), cells)
 
 
 def figures(folder, bench, inverter, cell):

@@ -151,7 +151,8 @@ def test_gate_splits_a_diffusion(tmp_path):
     result = pairs("case", "--gds", sketch.write(tmp_path / "case.gds"), "--spec",
                    spec_file(tmp_path, [(("P", "Q"), ["nmos-nmos"])]))
     assert result.returncode == 0, result.stdout
-    assert table(result.stdout)[("case", "P-Q", "nmos-nmos")][0] == pytest.approx(math.hypot(2.93 - 0.8, 1.0 - 0.5), abs=0.001)
+    spacing = table(result.stdout)[("case", "P-Q", "nmos-nmos")][0]
+    assert spacing == pytest.approx(math.hypot(2.93 - 0.8, 1.0 - 0.5), abs=0.001)
 
 
 # the library, against the drawn coordinates

@@ -63,7 +63,7 @@ def ringed(tmp_path, kind, devices, contacts, cut=None, name="case"):
     return sketch.write(tmp_path / f"{name}.gds")
 
 
-def rings(*args, cwd=ROOT):
+def rings(*args):
     return esguard("rings", *args)
 
 
@@ -389,3 +389,13 @@ def test_garbled_spec(tmp_path, change, expected):
 def test_missing_spec(tmp_path):
     gds = ringed(tmp_path, "nmos", [vertical(1.0)], [(1.0, 0.07)])
     assert "spec file not found" in failure(rings(gds, "--spec", tmp_path / "absent.yaml"))
+
+
+def test_template_of_another_kit(tmp_path):
+    gds = ringed(tmp_path, "nmos", [vertical(1.0)], [(1.0, 0.07)])
+    data = yaml.safe_load((ROOT / "cells" / "template.yaml").read_text())
+    data["kit"] = "nokit"
+    template = tmp_path / "template.yaml"
+    template.write_text(yaml.safe_dump(data))
+    message = failure(esguard("--template", template, "rings", gds))
+    assert f"{template}: the decks know the layers of ihp-sg13g2 only, not 'nokit'" in message

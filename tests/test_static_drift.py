@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, esguard
+from conftest import ROOT, esguard, extract
 from esguard.characterize.corner import model_lines, read_corners
 from esguard.characterize.ngspice import run_deck
 
@@ -40,18 +40,7 @@ quit
 
 
 def extracted(tmp_path, name, cell_folder, gds):
-    """The netlist that signoff extracts from a layout and its schematic, in a root of its own."""
-    root = tmp_path / name
-    (root / "signoff").mkdir(parents=True)
-    for path in ("esguard.toml", "esguard.limits.toml"):
-        shutil.copy(ROOT / "signoff" / path, root / "signoff" / path)
-    shutil.copytree(cell_folder, root / "cells" / "detff_c_x1")
-    (root / "build" / "gds").mkdir(parents=True)
-    shutil.copy(gds, root / "build" / "gds" / "detff_c_x1.gds")
-    done = subprocess.run(["signoff", "extract", "signoff/esguard.toml", "detff_c_x1"], cwd=root,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return root / "build" / "extracted" / "detff_c_x1.spice"
+    return extract(tmp_path / name, {"detff_c_x1": (cell_folder, gds)})["detff_c_x1"]
 
 
 def faulted_copy(tmp_path):
