@@ -33,6 +33,7 @@ decks: cells
 		$(ESGUARD) static cells/$$cell/$$cell.cdl --pending signoff/pending || status=1; \
 	done; exit $$status
 	$(ESGUARD) drc build/gds/esguard.gds --deck hardened --pending signoff/pending
+	$(ESGUARD) match detff_c_x1 --corners tt,ss --pending signoff/pending
 
 # Liberty at the specification's corners from the netlists that signoff extracts, and the Verilog view;
 # CHARACTERIZE_FLAGS=--reuse reads each table from its run folder where the deck there has not changed

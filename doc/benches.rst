@@ -14,9 +14,13 @@ bench                cell            prints
 ``detff_glitch2``    ``detff_c_x1``  ``q_extra``, ``a_most``, ``b_most``, ``q_bump_mv``, ``e_clean_fj``,
                                      ``e_pulses_fj``, with two pulses on D in every clock phase
 ``detff_glitch4``    ``detff_c_x1``  the same with four pulses
+``detff_edges``      ``detff_c_x1``  ``tcq_rr_ps``, ``tcq_rf_ps``, ``tcq_fr_ps``, ``tcq_ff_ps``, clock-to-Q by clock
+                                     edge and Q edge, the independent run of ``esguard match``
 ===================  ==============  ===============================================================================
 
-The walks of the truth benches are described with their cells on the Cells page.
+The walks of the truth benches are described with their cells on the Cells page. No row of the specification
+reads ``detff_edges``, so ``signoff run`` does not run it. ``esguard match`` runs it through ``signoff sim`` at
+each corner, and the QA decks page gives its figures.
 
 Held-state current
 ------------------

@@ -21,17 +21,19 @@ stage                                       make target  limit on 2 cores
 set-up (venv, packages)                     ``setup``    3 min
 build all cells                             ``cells``    3 min
 QA decks                                    ``decks``    3 min
-extract and characterise, two corners       ``lib``      20 min
+extract and characterise, two corners       ``lib``      18 min
 route and stream the block                  ``block``    5 min
 ``signoff run``, with faults                ``signoff``  10 min
-pytest                                      ``test``     6 min
+pytest                                      ``test``     8 min
 ==========================================  ===========  ==================
 
 The QA decks stage is not in the architecture's table. Its 3 minutes were taken from the sign-off stage, whose
 limit went from 14 to 11 minutes, when the stage had taken 241 s of its 840 s. With the glitch benches the
 pytest stage took 313 s on two cores, past its 5 minutes, so one more minute went from the sign-off stage (10
-minutes, for the 283 s that it took in the same run) to pytest (6 minutes). The limits still add up to 50
-minutes and keep the margin of 10.
+minutes, for the 283 s that it took in the same run) to pytest (6 minutes). The match deck's tests add two
+extractions and two ngspice runs to pytest, so two more minutes went from the stage that extracts and
+characterises (18 minutes, for the 663 s that it took in that run) to pytest (8 minutes). The limits still add
+up to 50 minutes and keep the margin of 10.
 
 A stage that has no make target yet is reported as not built, never as within its limit.
 

@@ -2,17 +2,19 @@ QA decks
 ========
 
 The QA decks check what a radiation-tolerant storage cell needs and the kit's own decks do not check. This page
-describes the four decks that are built so far. ``esguard rings`` checks the guard rings, the tap distance and
+describes the five decks. ``esguard rings`` checks the guard rings, the tap distance and
 the well ties of every top cell of a GDS. ``esguard drc`` runs the kit's DRC through ``signoff`` and then the
 project's KLayout deck ``decks/hardened.drc``, which holds the row template's own rules. ``esguard pairs`` measures
 the spacing between the drain diffusions of each critical pair of storage nodes, and ``esguard static`` finds
-every storage node of a schematic that has no static hold path in some state.
+every storage node of a schematic that has no static hold path in some state. ``esguard match`` compares the
+two clock edges and the two legs of a double-edge flip-flop.
 
 Each command prints one table and exits with 0 when every check holds, 1 when a violation is found and 2 when it
 cannot judge. A missing or garbled GDS, a GDS with no top cell, a spec file that does not validate, a kit other
 than ``ihp-sg13g2``, a missing tool and a tool that crashes or writes no report all exit 2, and none of them
 prints a pass. ``make decks``, which ``make all`` runs, runs the rings, pairs and hardened decks on
-``build/gds/esguard.gds`` and the static deck on the schematic of every cell, and CI prints their tables in the
+``build/gds/esguard.gds``, the static deck on the schematic of every cell and the match deck on ``detff_c_x1`` at
+tt and ss, and CI prints their tables in the
 stage "QA decks".
 
 Rings specification
@@ -187,11 +189,87 @@ A scan flip-flop with asynchronous set and reset of 40 devices (``tests/cases/st
 states under its 64 input vectors. ``tests/benchmarks/static_scan.py`` judged it in 0.007 s on a machine with 8
 cores, and the whole command takes about 0.4 s, most of it to start Python.
 
+Edge and leg balance
+--------------------
+
+``esguard match CELL --corners tt,ss`` judges the balance of a double-edge flip-flop. A cell that is faster at
+one clock edge than at the other gives every second bit less time, and a leg that carries more wiring than its
+twin needs a different charge to flip. The limits and the legs of each cell are in ``spec/match.yaml``.
+
+==================  ==========================================================================  ===========
+key                 meaning                                                                     value
+==================  ==========================================================================  ===========
+``slew``, ``load``  operating point, the Liberty's second input slew and second load            0.0966 ns, 23.4 fF
+edge_difference     rising-edge against falling-edge clock-to-Q of one Q edge, in % of mean     at most 5%
+leg_mismatch        summed capacitance of a like-net pair, difference in % of the larger         at most 10%
+agreement           the deck's clock-to-Q against the bench ``detff_edges``, in % of the bench  at most 1%
+==================  ==========================================================================  ===========
+
+The spec file is validated on load like the others. An unknown key, a missing limit or pin, a unit other than
+the one named above, a pair of one net, a net named twice and a kit other than ``ihp-sg13g2`` exit 2.
+
+The command first runs ``signoff extract signoff/esguard.toml CELL`` and then reads
+``build/extracted/CELL.spice``, so a cell rebuilt by ``esguard build`` alone is never judged on an older netlist
+(finding R9 of the design review). Its logs go to ``build/esguard/match/``, never to ``build/signoff/``. The
+netlist may hold only MOS devices of the kit and capacitors, so an unreadable line, such as the resistor that
+Magic adds for a floating piece of metal, exits 2.
+
+Like nets play the same part in the two legs. In ``detff_c_x1`` these are the inner nodes YA and YB, the
+outputs A and B, and the middle nodes of the four series stacks of each leg. A leg's devices are those with a
+drain or source on one of its like nets. CK and CKB are the legs' clock inputs but not like nets, because CKB
+also drives the second clock inverter and runs in Metal2 beside D and B (finding R14). netgen then compares the
+two legs with the kit's setup file, each written as one subcircuit whose pins are the like-net pairs, the clock
+pair and the nets that both legs share (D, VDD and VSS). The legs are proved the same circuit only when netgen
+finds a unique match, equal pin lists and no property error, so each like net is paired by the proof and not by
+its name. A pairing that netgen does not confirm, a device net that reaches one leg only and a leg that differs
+exit 2. The capacitance of a net is the sum of every extracted capacitor on it, to ground and coupling, in fF.
+``tests/test_wirecap.py`` compares this sum for two Metal1 wires drawn alone (20 by 0.5 um and 20 by 5 um) with
+the kit's Metal1 area and fringe capacitance (35.015 aF/um2 and 39.585 aF/um), and the two agree to six digits.
+
+For each corner the deck writes an ngspice deck on the extracted cell and runs it with one thread. Clock and
+data are straight ramps of the slew divided by 0.6, Q carries the load, and eight clock edges 4 ns apart walk
+the cell so that Q rises and falls once at each edge, with D moved midway between edges. Clock-to-Q runs from
+CLK to Q at half the supply. At the same time the bench ``benches/detff_edges.sp``, which is written by hand and
+uses another walk with 5 ns phases, runs through ``signoff sim signoff/esguard.toml detff_edges --corner C`` on
+signoff's own extraction (finding R13). The four figures that it prints must agree with the deck's, and a failed
+run or a missing or unreadable figure exits 2.
+
+On this release the command as ``make decks`` runs it
+(``esguard match detff_c_x1 --corners tt,ss --pending signoff/pending``) gave these tables.
+
+=======  ========  =========  ============
+pair     LA (fF)   LB (fF)    mismatch
+=======  ========  =========  ============
+YA-YB    4.052     4.099      1.1%
+A-B      4.584     6.784      32.4%, open
+ma-mb    0.235     0.235      0.1%
+pa-pb    0.353     0.354      0.4%
+za1-zb1  0.235     0.235      0.1%
+za2-zb2  0.235     0.235      0.0%
+wa1-wb1  0.352     0.353      0.4%
+wa2-wb2  0.353     0.352      0.2%
+=======  ========  =========  ============
+
+======  ======  ===================  ===================  ============  ======================================
+corner  Q edge  rising edge (ps)     falling edge (ps)    difference    ``detff_edges`` (ps), rising, falling
+======  ======  ===================  ===================  ============  ======================================
+tt      rise    543.0                527.4                2.9%          543.4, 527.7
+tt      fall    554.9                599.4                7.7%, open    555.2, 599.9
+ss      rise    858.8                828.7                3.6%          859.3, 829.0
+ss      fall    873.3                942.9                7.7%, open    873.7, 943.6
+======  ======  ===================  ===================  ============  ======================================
+
+The deck and the bench agree within 0.07% on every figure. Q rising at the rising edge and Q falling at the
+falling edge pass through A and both clock inverters, and the other two through B and one inverter, so the two
+edges differ by about one inverter delay. The A-B pair and the Q fall difference at both corners miss their
+limits in the DETFF as first drawn. They stand as listed rows of ``signoff/pending`` until the cell is redrawn.
+That run took 11 s on a machine with 8 cores.
+
 Results
 -------
 
-The figures below were printed by ``make decks`` in ``make all`` on the six cells of this release. Every check of
-the four decks passed, and no row of ``signoff/pending`` names any of them. The rings deck gave these figures.
+The figures below were printed by ``make decks`` in ``make all`` on the six cells of this release, before the
+match deck was added. Every check of the four decks passed, and no row of ``signoff/pending`` names any of them. The rings deck gave these figures.
 
 ==============  ============  ============  ==================  ==================  ==============  ==============
 cell            NMOS closed   PMOS closed   NMOS to p-tap (um)  PMOS to n-tap (um)  NWell on VDD    p-region on VSS
@@ -247,15 +325,18 @@ Pending rows
 A deck's miss on a library cell stands only under a row of ``signoff/pending`` of the form
 ``decks:DECK:CELL/ITEM``, where ITEM is the item of the rings table (``closure_nmos`` and so on), the rule of
 the drc table (``kit`` or ``ESG.nw.edge`` and so on) or the pair and combination of the pairs table
-(``X1-X3.nmos-nmos``) or the node of the static table, and ``*`` may stand in CELL and ITEM. With
+(``X1-X3.nmos-nmos``), the node of the static table or the item of the match tables (``cap/a``, ``tt/q_fall``),
+and ``*`` may stand in CELL and ITEM. With
 ``--pending signoff/pending``, as in ``make all``, a listed miss is shown as open and does not fail, a miss that
-no row lists fails, and a row of the deck under which nothing fails also fails, because it must be removed. No
-row of any of the four decks stands now.
+no row lists fails, and a row of the deck under which nothing fails also fails, because it must be removed. A
+match row of a corner that the run does not simulate is left out of that run. No row of the rings, drc, pairs
+or static deck stands now. Three match rows stand for ``detff_c_x1`` as first drawn: ``cap/a``, ``tt/q_fall``
+and ``ss/q_fall``, each with its measured figure.
 
 Faults
 ------
 
-Four planted faults prove that each deck can fail on the library. Each is a patch in ``tests/faults/`` with a
+Five planted faults prove that each deck can fail on the library. Each is a patch in ``tests/faults/`` with a
 ``[[fault]]`` entry in ``signoff/esguard.toml``, and the faults check of ``signoff run`` applies it to a copy,
 rebuilds the cells and runs the deck's command from ``make all``.
 
@@ -270,6 +351,9 @@ fault                 change                                                    
                       lies next to the break, 1.15 um from X2's drain in both halves              ``pair too close``
 ``keeper_removed``    the A-gated devices of latch LA of ``detff_c_x1`` (MNA4, MNA5, MPA4 and     ``esguard static``,
                       MPA5) are held off with their gates on the rails, in schematic and layout   ``no static hold path``
+``la_leg_long``       two Metal2 spurs of 4.44 um hang off YA of ``detff_c_x1`` along both         ``esguard match``,
+                      rails, which raises YA from 4.052 to 5.055 fF against YB's 4.099 fF         ``cap/ya: leg capacitance
+                                                                                                  mismatch``
 ====================  ==========================================================================  ===============================
 
 On the faulted copy of ``dice_pair_close`` only X2-X4 fails, in its NMOS and its PMOS combination. X1-X3 grows
@@ -288,3 +372,13 @@ on the faulted copy.
 
 The NWell edge is moved up and not down. Drawn 0.05 um lower, it leaves a 0.16 um notch under ``tap_x1`` where
 ``signoff``'s drc check places the tap between two inverters, and the kit's NW.b reports that notch.
+
+``la_leg_long`` changes the layout of ``detff_c_x1`` alone, and its ``[[fault]]`` entry builds the copy with
+``esguard build cells/detff_c_x1`` only, so the match deck must extract the copy itself (finding R9). The spurs
+run on Via1 from YA's drain pads of MNA1 and MPA1 along the VSS and VDD rails, 0.12 um inside the cell edge. On
+that copy the match deck fails on ``cap/ya`` alone (5.055 against 4.099 fF, 18.9%). The A-B pair and the Q fall
+rows stay open, Q rise at ss grows to 4.9%, and the deck and the bench agree within 0.08%. ``signoff``'s drc, lvs
+and abutment checks pass on the copy, ``detff_truth``, ``detff_glitch2`` and ``detff_glitch4`` meet their rows
+at tt and ss, and the arcs check passes all 149 items, with the largest delay deviation of ``detff_c_x1`` at
+1.37% (0.42% on the clean cell). The lengthened wire is YA and not A, because A is the lighter of its pair as
+drawn, so more wire on A would first improve the balance (finding R14).

@@ -129,7 +129,12 @@ First plan
      - ``match`` runs ``signoff extract`` first, with one hand calculation of a known Metal1 wire and a case
        with the long wire on the LB side
      - ``la_leg_long`` built with ``esguard build`` only, the LB-side case, and the hand-calculation test
-     - step 9
+     - In place (step 9). ``esguard match`` runs ``signoff extract`` before it reads the netlist, and the
+       faults check builds ``la_leg_long`` with ``esguard build cells/detff_c_x1`` alone and catches it on
+       ``cap/ya``. ``tests/test_match.py`` extracts an older layout with a floating Metal3 plate first and
+       shows that the command judges the drawn one, and holds leg mismatches just inside and just past the
+       limit with the heavier net on the LA side and on the LB side. ``tests/test_wirecap.py`` compares the
+       summed capacitance of two Metal1 wires with the kit's area and fringe capacitance.
 
 The ring strips of 8.16 um and 14.4 um that showed R6 are not built as cases, and no step of the order of work
 adds them.
@@ -239,10 +244,14 @@ Fourth review
        pending-aware run of ``make all``, and its words are those of the violation line.
      - the ``la_leg_long`` and ``keeper_removed`` entries in the faults check, and a test with a missing
        figure from ``signoff sim``
-     - The part for ``keeper_removed`` is in place (step 8). Its command is
+     - In place (steps 8 and 9). The command of ``keeper_removed`` is
        ``esguard static cells/detff_c_x1/detff_c_x1.cdl --pending signoff/pending`` as ``make all`` runs
-       it, and its words are ``no static hold path``, which only a violation line prints. The part for
-       ``match`` comes with step 9.
+       it, and its words are ``no static hold path``, which only a violation line prints. ``esguard match``
+       runs ``signoff sim signoff/esguard.toml detff_edges --corner C`` for each corner and reads the four
+       figures from what it prints. The command of ``la_leg_long`` is the match run of ``make all``, and
+       its words are ``cap/ya: leg capacitance mismatch``, which the clean run never prints.
+       ``tests/test_match.py`` holds a missing, an unreadable and a negative figure, a line of another corner,
+       two lines and no line, each refused, and a garbled ``signoff sim`` in front of the command (exit 2).
    * - R14
      - The legs of ``detff_c_x1`` are unbalanced as drawn (A 4.58 fF, B 6.78 fF), so a longer LA wire first
        improves the balance.
@@ -250,7 +259,12 @@ Fourth review
      - CK and CKB are not like nets, the clean mismatch stands as a listed miss until the redraw, and
        ``la_leg_long`` lengthens YA.
      - ``la_leg_long`` in the faults check, and the listed rows ``decks:match:detff_c_x1/*``
-     - step 9. The locked row ``decks:match:detff_c_x1/*`` is on the pending list.
+     - In place (step 9). ``spec/match.yaml`` pairs CK with CKB as the legs' clock inputs and not as like
+       nets. The match deck measures A at 4.584 fF against B's 6.784 fF, and Q falling 44.5 ps (tt) and
+       69.6 ps (ss) later at the falling edge. These stand as the narrowed rows ``decks:match:detff_c_x1/cap/a``,
+       ``tt/q_fall`` and ``ss/q_fall``. ``la_leg_long`` adds two Metal2 spurs to YA (4.052 to 5.055 fF), and
+       on that copy only ``cap/ya`` fails, while the kit's DRC, LVS and abutment, the truth and glitch
+       benches and the arcs check pass.
    * - R15
      - A nodeset cannot show a floating node drifting, because ngspice releases it and the node settles at
        its leakage level from either start.

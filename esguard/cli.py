@@ -109,9 +109,10 @@ def main(argv=None):
     pairs.add_argument("--pending", help="pending list whose decks:pairs rows mark misses as open")
     pairs.add_argument("--template", default=argparse.SUPPRESS)
     pairs.set_defaults(run=cmd_pairs)
-    from esguard import drc, static
+    from esguard import drc, match, static
     drc.add_parser(commands)
     static.add_parser(commands)
+    match.add_parser(commands)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

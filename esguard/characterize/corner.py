@@ -3,8 +3,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from esguard.errors import InputError
 
 
@@ -111,6 +109,8 @@ def _header(path):
     start = text.find("\n  cell (")
     if start < 0:
         raise InputError(f"{path} holds no cell")
+    # liberty-parser loads sympy, half a second that the decks reading corners do not need
+    from liberty.parser import parse_liberty
     return parse_liberty(text[:start] + "\n}\n")
 
 

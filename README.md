@@ -39,10 +39,11 @@ built yet.
 | `esguard drc build/gds/esguard.gds --deck hardened` | the kit's DRC through `signoff`, then the template's own rules in `decks/hardened.drc` |
 | `esguard pairs dicelat_x1 detff_c_x1` | the spacing of each critical pair of storage nodes |
 | `esguard static cells/detff_c_x1/detff_c_x1.cdl` | every storage node without a static hold path in some state |
+| `esguard match detff_c_x1 --corners tt,ss` | rising-edge against falling-edge clock-to-Q, and the capacitance of the two legs' like nets |
 
 Each prints a table and exits with 0 when everything holds, 1 on a violation and 2 when it cannot judge. The
-limits are in `spec/rings.yaml` and `spec/pairs.yaml`, and the decks are described on the QA decks page of the
-reference manual.
+limits are in `spec/rings.yaml`, `spec/pairs.yaml` and `spec/match.yaml`, and the decks are described on the QA
+decks page of the reference manual.
 
 ## Requirements
 
@@ -56,9 +57,9 @@ reference manual.
 
 | folder | holds |
 |---|---|
-| `esguard/` | the Python package: the command line, the template, `layout/` (Magic and klayout.db), `characterize/` (ngspice, Liberty and Verilog views) and the decks `rings.py`, `drc.py`, `pairs.py` and `static.py` |
+| `esguard/` | the Python package: the command line, the template, `layout/` (Magic and klayout.db), `characterize/` (ngspice, Liberty and Verilog views) and the decks `rings.py`, `drc.py`, `pairs.py`, `static.py` and `match.py` |
 | `cells/` | each cell's sources in `cells/NAME/` (`NAME.cdl`, `NAME.v`, `layout.py`, and `char.yaml` for its characterisation), and the row template `cells/template.yaml` |
-| `spec/` | the limits of the QA decks (`rings.yaml`, `pairs.yaml`) |
+| `spec/` | the limits of the QA decks (`rings.yaml`, `pairs.yaml`, `match.yaml`) |
 | `decks/` | the project's KLayout rule deck `hardened.drc` |
 | `benches/` | the ngspice benches that `signoff` runs on the extracted cells at every corner |
 | `flow/` | the block `rowtest`: its netlist, the OpenROAD script, and the KLayout scripts that stream it and render its picture |
