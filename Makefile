@@ -2,10 +2,10 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 ESGUARD := $(BIN)/esguard
-CELLS := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1
+CELLS := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1 inv_x2 buf_x1 buf_x2 tiehi_x1 tielo_x1
 CELL_DIRS := $(addprefix cells/,$(CELLS))
 # cells in the Liberty views; the others go into the Verilog view without delays until they are characterised
-TIMED := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1
+TIMED := inv_x1 tap_x1 fill_x1 cel2_x1 detff_c_x1 dicelat_x1 inv_x2 buf_x1 buf_x2 tiehi_x1 tielo_x1
 UNTIMED := $(filter-out $(TIMED),$(CELLS))
 
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef

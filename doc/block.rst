@@ -17,8 +17,12 @@ logic gates for synthesis. It is a chain of ten stages. Stage i:
 * joins the flip-flop's and the latch's outputs in a C-element (``c``\ i);
 * inverts the C-element's output (``inv``\ i) into the next stage.
 
-With ``g`` high, the chain is a shift register of ten DETFFs. The block's input is ``d`` and its outputs are
-``y``, ``q`` and ``l``. The netlist does not instantiate ``tap_x1`` or ``fill_x1``; OpenROAD places them.
+With ``g`` high, the chain is a shift register of ten DETFFs. The last inverter is ``inv_x2``, which drives the
+output ``y``. ``clk`` reaches the flip-flops through ``buf_x1`` and ``buf_x2`` in series. ``tiehi_x1`` holds the
+G input of one more DICE latch high, so that the latch passes ``y`` on to the output ``t``, and ``tielo_x1``
+holds the D input of one more DETFF low, so that its output ``z`` is cleared at the first clock edge. The block's
+inputs are ``clk``, ``g`` and ``d`` and its outputs are ``y``, ``q``, ``l``, ``t`` and ``z``. The netlist does
+not instantiate ``tap_x1`` or ``fill_x1``; OpenROAD places them.
 
 Place and route
 ---------------
@@ -55,23 +59,28 @@ DEF with KLayout's LEF/DEF reader and the kit's layer map. It fills every placed
 Figures
 -------
 
-The figures below come from ``make block`` at commit time, with OpenROAD 26Q2, and from the DEF that it wrote.
-A second run gave the same DEF.
+The figures below come from ``make block`` with the eleven cells of this release, with OpenROAD 26Q2, and from
+the DEF that it wrote. A second run gave the same DEF.
 
 ==============  =========  ============
 cell            instances  area (um2)
 ==============  =========  ============
-``detff_c_x1``  10         969.70
-``dicelat_x1``  10         655.20
+``detff_c_x1``  11         1066.67
+``dicelat_x1``  11         720.72
 ``cel2_x1``     10         393.12
-``inv_x1``      10         104.83
+``inv_x1``      9          94.35
+``inv_x2``      1          13.10
+``buf_x1``      1          15.72
+``buf_x2``      1          18.35
+``tiehi_x1``    1          13.10
+``tielo_x1``    1          13.10
 ``tap_x1``      48         251.60
-``fill_x1``     914        2395.41
+``fill_x1``     828        2170.02
 ==============  =========  ============
 
 * **Taps.** The 48 taps are 26 at the row ends and 22 at the 20 um interval.
-* **Utilisation.** The 40 logic cells fill 44.5% of the core (2122.85 of 4769.86 um2), and 49.8% with the
-  taps. OpenROAD's ``report_design_area`` gave "Design area 2374 um^2 50% utilization" before the fill, and
+* **Utilisation.** The 46 logic cells fill 49.2% of the core (2348.24 of 4769.86 um2), and 54.5% with the
+  taps. OpenROAD's ``report_design_area`` gave "Design area 2600 um^2 55% utilization" before the fill, and
   the fill closes the rest.
 * **Gap fill.** The DEF holds ``FILLER_6_16`` in the one-site gap and ``FILLER_6_21`` and ``FILLER_6_22`` in
   the two-site gap.
@@ -80,8 +89,8 @@ cell            instances  area (um2)
 
   * every cell is used as now drawn;
   * KLayout's DRC of the streamed block found no violation;
-  * the LVS of the block against its netlist over the cells' schematics matched 880 devices;
-  * the check reports 1002 instances.
+  * the LVS of the block against its netlist over the cells' schematics matched 970 devices;
+  * the check reports 922 instances.
 
 .. image:: block.png
    :width: 600

@@ -2,7 +2,8 @@ Cells
 =====
 
 The cells of this release are drawn on the row template (:doc:`template`), so every cell is 5.46 um high and a
-whole number of 0.48 um sites wide, with guard rings of its own. These are the six cells of the first release.
+whole number of 0.48 um sites wide, with guard rings of its own. The first release holds six cells and the
+second adds five: a second inverter drive, two buffers and the tie cells.
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +51,36 @@ whole number of 0.48 um sites wide, with guard rings of its own. These are the s
      - 65.52
      - DICE latch, Q follows D while G is high and holds while G is low
      - 26, MN1 to MP4, MNA1 to MPA4 and six inverters
+   * - ``inv_x2``
+     - 5
+     - 2.40 x 5.46
+     - 13.10
+     - inverter at twice the drive, Y = NOT A
+     - 4, MN1, MN2, MP1, MP2
+   * - ``buf_x1``
+     - 6
+     - 2.88 x 5.46
+     - 15.72
+     - buffer, X = A
+     - 4, MN1, MP1 (input stage), MN2, MP2
+   * - ``buf_x2``
+     - 7
+     - 3.36 x 5.46
+     - 18.35
+     - buffer at twice the output drive, X = A
+     - 6, MN1, MP1 (input stage), MN2, MN3, MP2, MP3
+   * - ``tiehi_x1``
+     - 5
+     - 2.40 x 5.46
+     - 13.10
+     - tie-high, HI = 1
+     - 3, MP1, MN1, MN2
+   * - ``tielo_x1``
+     - 5
+     - 2.40 x 5.46
+     - 13.10
+     - tie-low, LO = 0
+     - 3, MN1, MP1, MP2
 
 The schematic of each cell is the hand-written CDL netlist ``cells/NAME/NAME.cdl``, which LVS compares with the
 layout. It is never derived from the layout. Every cell has the supply ports VDD and VSS on the rails.
@@ -67,7 +98,7 @@ Device sizes
 ------------
 
 Every device is ``sg13_lv_nmos`` or ``sg13_lv_pmos`` at L = 0.13 um, with W_n = 0.74 um and W_p = 1.12 um, but
-for the storage devices of ``dicelat_x1`` (see its section). These
+for the storage devices of ``dicelat_x1`` (see its section) and the input stage of ``buf_x1``. These
 are the widths of the kit's x1 inverter ``sg13g2_inv_1`` in the CDL netlist of the kit's standard-cell library, so
 the cells keep its drive ratio. The series stacks of the C-element are at the same unit sizes, as the series
 devices of the kit's ``sg13g2_nand2_1`` and ``sg13g2_nor2_1`` are. The sizes of the papers are for predictive
@@ -467,12 +498,64 @@ schematic and the layout, where its gate strap leaves X4's Metal2 line and takes
 complement of the right value at every sample. The faults check of the same run caught it with 20 mismatches at
 tt and at ss, and ``signoff run --only drc,lvs`` on a faulted copy passed, so DRC and LVS stay clean under it.
 
+inv_x2
+------
+
+The inverter at twice the drive holds two fingers of the ``inv_x1`` devices on each half, MN1 and MN2 (0.74 um)
+and MP1 and MP2 (1.12 um), which share the Y drain. The contact columns of the two fingers are 0.86 um apart
+across that drain, the least that keeps the contacts Cnt.b apart, so that the Y strap rises between the gate
+contacts. A joins the two gate columns on the lower underpass, under the Y strap. The cell is 5 sites wide, and
+its ports are A (input) and Y (output).
+
+buf_x1
+------
+
+The buffer is an input inverter (MN1 0.37 um, MP1 0.56 um) that drives the internal net Y, and an output inverter
+at the ``inv_x1`` sizes (MN2 0.74 um, MP2 1.12 um) that drives X. The stage ratio is 2. A then loads its driver
+at about half the load of ``inv_x1``, and the input stage drives the output stage at a fan-out near two. In a
+schematic sweep at tt (0.0966 ns input, 23.4 fF load), run once for the sizing and not kept, a ratio of 1 gave 139 and 133 ps rise and fall delay, 2
+gave 157 and 154 ps and 2.9 gave 167 and 170 ps. The ratio of 2 keeps A's load low at a delay within 13% of the
+fastest. The two inverters lie on strips of their own, each with its supply at the left, and their gates are
+1.035 um apart so that the Y stub keeps Metal1 space to the output stage's supply pad. The cell is 6 sites wide,
+and its ports are A (input) and X (output).
+
+buf_x2
+------
+
+The buffer at twice the output drive is an input inverter at the ``inv_x1`` sizes (MN1, MP1) and an output
+inverter of two fingers on each half (MN2 and MN3 at 0.74 um, MP2 and MP3 at 1.12 um) that share the X drain.
+The stage ratio is 2, so A loads its driver as ``inv_x1`` does. In the same sweep a ratio of 1.4 gave 111 and
+111 ps, 2 gave 120 and 121 ps, and 2.9 gave 133 and 136 ps. One strip on each half holds, from left to right,
+the Y drain, the input gate, the supply shared with the first output finger, that finger, the X drain and the
+second finger. Y runs on the lower underpass from its drain strap to both output gate columns. The cell is 7
+sites wide, and separate strips would take 8.
+
+tiehi_x1 and tielo_x1
+---------------------
+
+A tie cell holds an input of another cell at a rail through a device, so that no gate oxide of the block sits on
+a supply net alone. In ``tiehi_x1``, MP1 drives HI from VDD with its gate on the inner net n. MN1, whose gate is
+HI, holds n at VSS. MN2 is an NMOS diode on n (gate and drain on n, source on VSS). It pulls n down at power-up,
+and it removes the second stable state with n high and HI floating low. Without MN2, ``esguard static`` finds
+that state and reports HI and n without a hold path. ``tielo_x1`` is the dual, with MN1 driving LO to VSS from
+the inner net n, MP1 holding n at VDD with its gate on LO, and the PMOS diode MP2 on n. Every device has the unit
+width of its type, because in the held state no device carries a current and a wider one only restores the
+output faster after a disturbance. The two devices of one type share the n diffusion, with the gates 0.85 um
+apart and a contact column for each, so that the strap to the diode's gate keeps Metal1 space. This takes 1.66 um
+of Activ, so each cell is 5 sites wide. The LEF classes are CORE TIEHIGH and CORE TIELOW.
+
+The Liberty view of a tie cell has the output's constant function, no timing group and the leakage of its one
+state (see the Characterisation page). ``tests/test_tie.py`` runs the same leakage deck on the kit's
+``sg13g2_tiehi`` and ``sg13g2_tielo`` netlists and meets the kit's Liberty leakage within 5%.
+
 Datasheet
 ---------
 
 The tables give the characterised cells at one point of their tables beside the kit's cells at the same point of
 the kit's Liberty file for the same corner. Delays and output slews are taken at an input slew of 0.0966 ns and a
-load of 0.0234 pF (index 1 of both axes, the entry that the Verilog ``specify`` delays take). Setup and hold are
+load of 0.0234 pF (index 1 of both axes, the entry that the Verilog ``specify`` delays take). The kit's
+``sg13g2_inv_2`` and ``sg13g2_buf_2`` have 0.0468 pF as the second point of their load axis, so their entries at
+0.0234 pF are interpolated linearly between 0.001 and 0.0468 pF. Setup and hold are
 taken at a slew of 0.51636 ns on both pins (index 1 of the constraint tables), as the greater of D rising and D
 falling. The clock energy is the clock pin's internal power of one edge at 0.0966 ns with D steady. For the kit's
 cells it is the mean of the groups where D equals Q (and ``RESET_B`` is high). The figures are read from
@@ -481,10 +564,20 @@ release, and ``esguard datasheet`` writes the tables.
 
 .. include:: datasheet.inc
 
+The tie cells' table gives the area from the Liberty and the leakage of their one state.
+
 ``inv_x1`` has the device sizes of ``sg13g2_inv_1`` and its delays are 6 to 10% shorter at tt and 4 to 8%
 shorter at ss. The kit's tables come from a characterisation whose netlist and settings are not part of the kit,
 so the difference has not been traced. ``cel2_x1`` takes two to two and a half times the delay of the inverter,
 because Q follows the internal node Y through the output inverter and Y is pulled through stacks of two devices.
+
+``inv_x2`` is within 7% of ``sg13g2_inv_2`` in delay (5 to 7% slower at tt, 0 to 3% at ss) and has shorter
+output slews. ``buf_x2`` is within 3% of ``sg13g2_buf_2`` at both corners. ``buf_x1`` is 9 to 13% slower than
+``sg13g2_buf_1``, because its input stage is half the size of ``inv_x1``, which keeps the load on A near half of
+``inv_x1``'s. Every new cell is larger than its kit cell, because each carries its own guard rings and a whole
+number of sites of 0.48 um. The tie cells are 13.10 um2 against the kit's 7.26 um2, with about three quarters of
+the kit's leakage (42.0 against 58.1 pW at tt). The figures of both tie cells are the same, because their
+leakage is the gate leakage of the two devices that conduct.
 
 ``detff_c_x1`` samples D at both clock edges, so at equal data rate it runs at half the clock of ``sg13g2_dfrbp_1``.
 Its clock-to-Q is 529 to 603 ps at tt, about twice the kit flip-flop's, because after the two clock inverters Q

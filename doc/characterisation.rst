@@ -44,6 +44,11 @@ cell              Liberty model
 ``dicelat_x1``    ``latch (IQ, IQN)`` with enable G and data D, Q = IQ; a ``rising_edge`` arc from G and a
                   positive-unate arc from D; ``setup_falling`` and ``hold_falling`` of D; ``min_pulse_width``
                   of G high; the internal power of G and of D while Q holds
+``inv_x2``        as ``inv_x1``
+``buf_x1``        combinational, X = A, with a positive-unate arc from A
+``buf_x2``        as ``buf_x1``
+``tiehi_x1``      the output HI with ``function : "1"``, no timing group, and the leakage of its one state
+``tielo_x1``      the output LO with ``function : "0"``, the same
 ``tap_x1``        area and the supply pins VDD and VSS, with ``dont_touch`` and ``dont_use``
 ``fill_x1``       the same, and ``is_filler_cell``
 ================  ============================================================================================
@@ -117,7 +122,8 @@ Leakage
 Leakage is taken from an operating point for each state, each in a deck of its own. The outputs and the internal
 nets that the route names are given nodesets at the state's levels, and the run is refused when an output ends
 elsewhere. An operating point of all the states as copies of the cell in one deck fell back to gmin stepping,
-which loses the nodesets, and ``detff_c_x1``'s Q then ended at 0 where the state held 1. The power counts every
+which loses the nodesets, and ``detff_c_x1``'s Q then ended at 0 where the state held 1. A tie cell has no input and one state, so its leakage is one operating point with the output's nodeset at its
+constant level, and ``leakage_power`` is given with a ``when`` of that level (``HI`` or ``!LO``). The power counts every
 source, the supply and the inputs. ``leakage_power`` is given for each state with a ``when`` of the input and
 output levels, and ``cell_leakage_power`` is their mean. A transient would not serve here, because the
 series-stack nodes that an NMOS device charges towards VDD creep for microseconds. In ``cel2_x1``'s state A = 0,
@@ -184,7 +190,7 @@ again. The planted fault ``falling_arc_dropped`` rebuilds the Liberty files this
 Transient counts
 ----------------
 
-These counts were printed by ``esguard characterize`` of this release, run on all six cells on a machine with 8
+These counts were printed by ``esguard characterize`` of this release, run on all eleven cells on a machine with 8
 cores.
 
 =====================  ====  ====  ==================================================================
@@ -197,6 +203,11 @@ cell                   tt    ss    tables
                                    widths by bisection, four input-power tables
 ``dicelat_x1``         617   640   four arcs of 49 points, four setup and hold tables and one pulse
                                    width by bisection, four input-power tables
+``inv_x2``             98    98    two arcs of 49 points, one route each
+``buf_x1``             98    98    the same
+``buf_x2``             98    98    the same
+``tiehi_x1``           0     0     no arc, one leakage operating point
+``tielo_x1``           0     0     the same
 =====================  ====  ====  ==================================================================
 
 Leakage adds one operating point for each state of each cell. The time on two cores is on the CI budget page.

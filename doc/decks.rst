@@ -268,8 +268,9 @@ That run took 11 s on a machine with 8 cores.
 Results
 -------
 
-The figures below were printed by ``make decks`` in ``make all`` on the six cells of this release, before the
-match deck was added. Every check of the four decks passed, and no row of ``signoff/pending`` names any of them. The rings deck gave these figures.
+The figures below were printed by ``make decks`` on the eleven cells of this release. Every check of the rings,
+pairs, static and hardened decks passed, and no row of ``signoff/pending`` names any of them. The match deck's
+tables are in its section above. The rings deck gave these figures.
 
 ==============  ============  ============  ==================  ==================  ==============  ==============
 cell            NMOS closed   PMOS closed   NMOS to p-tap (um)  PMOS to n-tap (um)  NWell on VDD    p-region on VSS
@@ -280,6 +281,11 @@ cell            NMOS closed   PMOS closed   NMOS to p-tap (um)  PMOS to n-tap (u
 ``cel2_x1``     7 of 7        7 of 7        1.151               1.528               1 of 1          1 of 1
 ``detff_c_x1``  23 of 23      23 of 23      1.151               1.528               1 of 1          1 of 1
 ``dicelat_x1``  13 of 13      13 of 13      1.151               1.528               1 of 1          1 of 1
+``inv_x2``      2 of 2        2 of 2        1.097               1.273               1 of 1          1 of 1
+``buf_x1``      2 of 2        2 of 2        1.151               1.386               1 of 1          1 of 1
+``buf_x2``      3 of 3        3 of 3        1.151               1.518               1 of 1          1 of 1
+``tiehi_x1``    2 of 2        1 of 1        1.097               1.273               1 of 1          1 of 1
+``tielo_x1``    1 of 1        2 of 2        1.097               1.273               1 of 1          1 of 1
 ==============  ============  ============  ==================  ==================  ==============  ==============
 
 The pairs deck gave these spacings, in um, which are those of the drawn coordinates on the Cells page.
@@ -308,11 +314,16 @@ cell            candidates                           stable states
 ``cel2_x1``     Q, Y                                 6
 ``detff_c_x1``  A, B, CK, CKB, Q, YA, YB, YQ         12
 ``dicelat_x1``  DI, GB, Q, X1, X2, X3, X4            6
+``inv_x2``      Y                                    2
+``buf_x1``      X, Y                                 2
+``buf_x2``      X, Y                                 2
+``tiehi_x1``    HI, n                                1
+``tielo_x1``    LO, n                                1
 ==============  ===================================  =============
 
 In the same run ``esguard drc build/gds/esguard.gds --deck hardened`` found no violation of the kit's rules and
-none of the five hardened rules in any of the six cells. It took 14 s on a machine with 8 cores, most of it in the
-kit's DRC.
+none of the five hardened rules in any of the eleven cells. A second run of the same command took 27 s on a
+machine with 8 cores while a ``signoff run`` shared it, most of it in the kit's DRC.
 
 The rings deck was also run once by hand on the routed block (``esguard rings build/block/rowtest.gds``). All 440
 NMOS and 440 PMOS channels lay in closed rings, the farthest diffusion lay 1.151 um from a p-tap contact and

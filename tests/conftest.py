@@ -12,7 +12,8 @@ import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "cells" / "template.yaml"
-LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1", "detff_c_x1", "dicelat_x1")
+LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1", "detff_c_x1", "dicelat_x1", "inv_x2", "buf_x1", "buf_x2", "tiehi_x1",
+           "tielo_x1")
 
 
 def esguard(*args):

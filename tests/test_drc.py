@@ -517,7 +517,7 @@ def test_signoff_not_on_path(library, tmp_path, lef):
 def test_row_cell_without_macro(run, library):
     lef = ["--lef", library.out / "lef" / "tap_x1.lef", library.out / "lef" / "esg_site.lef"]
     message = failure(run("drc", library.out / "gds" / "esguard.gds", *lef))
-    assert "cel2_x1: a row cell with no MACRO in" in message
+    assert "buf_x1: a row cell with no MACRO in" in message
 
 
 def test_row_cells_without_tap(run, library, lef):

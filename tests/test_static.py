@@ -120,7 +120,8 @@ def test_scan_flip_flop_with_set_and_reset_holds():
 
 # the library and its mutants
 
-STATES = {"inv_x1": 2, "tap_x1": 1, "fill_x1": 1, "cel2_x1": 6, "detff_c_x1": 12, "dicelat_x1": 6}
+STATES = {"inv_x1": 2, "tap_x1": 1, "fill_x1": 1, "cel2_x1": 6, "detff_c_x1": 12, "dicelat_x1": 6, "inv_x2": 2,
+          "buf_x1": 2, "buf_x2": 2, "tiehi_x1": 1, "tielo_x1": 1}
 
 
 @pytest.mark.parametrize("name", LIBRARY)
@@ -242,3 +243,18 @@ def test_bad_netlist(name, expected):
 ])
 def test_bad_option(option, expected):
     assert expected in refused(static(case("tristate"), *option))
+
+
+@pytest.mark.parametrize("name, diode, output", [("tiehi_x1", "MN2", "HI"), ("tielo_x1", "MP2", "LO")])
+def test_tie_cell_without_its_diode_floats(tmp_path, name, diode, output):
+    # the inner net and the output then hold a second state, the inverse of the tie level, on their own
+    text = (ROOT / "cells" / name / f"{name}.cdl").read_text()
+    cut = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(f"{diode} "))
+    assert cut != text
+    path = tmp_path / f"{name}.cdl"
+    path.write_text(cut)
+    result = static(path)
+    assert result.returncode == 1, result.stdout + result.stderr
+    rows = table(result.stdout)
+    assert rows[(name, output)][0] == "floats" and rows[(name, "n")][0] == "floats"
+    assert rows[(name, output)][2] == 2

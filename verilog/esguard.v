@@ -47,3 +47,32 @@ module dicelat_x1 (input D, input G, output reg Q);
     $setuphold(negedge G, D, 0.55616, -0.287513);
   endspecify
 endmodule
+
+module inv_x2 (input A, output Y);
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0847568, 0.0785151);
+  endspecify
+endmodule
+
+module buf_x1 (input A, output X);
+  assign X = A;
+  specify
+    (A => X) = (0.163085, 0.159652);
+  endspecify
+endmodule
+
+module buf_x2 (input A, output X);
+  assign X = A;
+  specify
+    (A => X) = (0.1249, 0.12852);
+  endspecify
+endmodule
+
+module tiehi_x1 (output HI);
+  assign HI = 1'b1;
+endmodule
+
+module tielo_x1 (output LO);
+  assign LO = 1'b0;
+endmodule

@@ -14,6 +14,9 @@ CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_fallin
 EDGES = ("rise", "fall")
 KEYS = {"footprint", "inputs", "outputs", "clock", "statetable", "latch", "arcs", "constraints", "quiet", "leakage",
         "filler"}
+CONSTANTS = ("0", "1")
+# keys that a cell without inputs may not give
+TIMED_KEYS = ("clock", "statetable", "latch", "arcs", "constraints", "quiet", "leakage")
 
 
 @dataclass(frozen=True)
@@ -77,6 +80,11 @@ class CellSpec:
     @property
     def physical(self):
         return not self.inputs and not self.outputs
+
+    @property
+    def constant(self):
+        """A tie cell: outputs at 0 or 1 and no inputs."""
+        return not self.inputs and bool(self.outputs)
 
     @property
     def node(self):
@@ -281,8 +289,20 @@ def load_cell(folder):
     if not all(isinstance(pin, str) and NAME.fullmatch(pin) and isinstance(function, str)
                for pin, function in outputs.items()):
         raise InputError(f"{path}: outputs must map pin names to functions")
-    if bool(inputs) != bool(outputs):
-        raise InputError(f"{path}: a cell with inputs needs outputs, and the other way round")
+    if inputs and not outputs:
+        raise InputError(f"{path}: a cell with inputs needs outputs")
+    constants = [pin for pin, function in outputs.items() if function in CONSTANTS]
+    if inputs and constants:
+        raise InputError(f"{path}: output {constants[0]} is constant; only a cell without inputs has a constant "
+                         "output")
+    if outputs and not inputs:
+        varying = [pin for pin in outputs if pin not in constants]
+        if varying:
+            raise InputError(f"{path}: output {varying[0]} of a cell without inputs must be 0 or 1, got "
+                             f"{outputs[varying[0]]!r}")
+        given = [key for key in TIMED_KEYS if key in data]
+        if given:
+            raise InputError(f"{path}: a cell without inputs has one state and no {', '.join(given)}")
     statetable = data.get("statetable")
     if statetable is not None:
         if (not isinstance(statetable, dict) or set(statetable) != {"nodes", "table"}
@@ -327,6 +347,8 @@ def load_cell(folder):
     if not isinstance(leakage, list):
         raise InputError(f"{path}: leakage must be a list of routes")
     spec.leakage = [_route(text, inputs, f"{path} leakage") for text in leakage]
+    if spec.constant:
+        spec.leakage = [Route("", ((),))]
     states = []
     for route in spec.leakage:
         levels = spec.walk(route)[-1]

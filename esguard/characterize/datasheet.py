@@ -9,8 +9,15 @@ from esguard.errors import InputError
 
 CORNERS = (("tt", "lib/esguard_typ_1p20V_25C.lib", "sg13g2_stdcell_typ_1p20V_25C.lib"),
            ("ss", "lib/esguard_slow_1p08V_125C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"))
-ROWS = (("inv_x1", "A", "Y"), ("cel2_x1", "A", "Q"), ("cel2_x1", "B", "Q"))
-KIT_ROWS = (("sg13g2_inv_1", "A", "Y"),)
+ROWS = (("inv_x1", "A", "Y"), ("inv_x2", "A", "Y"), ("buf_x1", "A", "X"), ("buf_x2", "A", "X"), ("cel2_x1", "A", "Q"),
+        ("cel2_x1", "B", "Q"))
+# the datasheet's operating point, in ns and pF: the second slew and load of the library's tables
+SLEW, LOAD = 0.0966, 0.0234
+KIT_ROWS = (("sg13g2_inv_1", "A", "Y"), ("sg13g2_inv_2", "A", "Y"), ("sg13g2_buf_1", "A", "X"),
+            ("sg13g2_buf_2", "A", "X"))
+# tie cells: (cell, output pin)
+TIES = (("tiehi_x1", "HI"), ("tielo_x1", "LO"))
+KIT_TIES = (("sg13g2_tiehi", "L_HI"), ("sg13g2_tielo", "L_LO"))
 # sequential cells: (cell, clock pin, data pin); the kit's clock energy is the mean of its groups where D equals Q
 SEQUENTIAL = (("detff_c_x1", "CLK", "D"), ("dicelat_x1", "G", "D"))
 KIT_SEQUENTIAL = (("sg13g2_dfrbp_1", "CLK", "D"), ("sg13g2_dlhq_1", "GATE", "D"))
@@ -34,6 +41,36 @@ def _kit_cells(path, names):
     return found
 
 
+def _axis(group, name):
+    if name not in group:
+        raise InputError(f"the table {group.group_name} gives no {name}")
+    items = group[name] if isinstance(group[name], list) else [group[name]]
+    text = ",".join(str(getattr(item, "value", item)).strip('"') for item in items)
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise InputError(f"the table {group.group_name} has an unreadable {name}") from None
+
+
+def _between(axis, value):
+    """The two neighbouring points of an axis around a value and the weight of the upper one."""
+    for low in range(len(axis) - 1):
+        if axis[low] - 1e-12 <= value <= axis[low + 1] + 1e-12:
+            return low, (value - axis[low]) / (axis[low + 1] - axis[low])
+    raise InputError(f"{value:g} lies outside the table's axis {axis}")
+
+
+def table_at(group, slew, load):
+    """A delay or slew table's value at an input slew and a load (ns and pF), linear between its points. The
+    kit's x2 cells have 0.0468 pF as their second load, where ours and the kit's x1 cells have 0.0234 pF."""
+    row, up = _between(_axis(group, "index_1"), slew)
+    column, right = _between(_axis(group, "index_2"), load)
+    corners = [[table_entry(group, row + i, column + j) for j in (0, 1)] for i in (0, 1)]
+    lower = corners[0][0] + right * (corners[0][1] - corners[0][0])
+    upper = corners[1][0] + right * (corners[1][1] - corners[1][0])
+    return lower + up * (upper - lower)
+
+
 def _entries(library, cell, related, pin):
     cells = [group for group in library.get_groups("cell") if group.args == [cell]]
     if len(cells) != 1:
@@ -44,7 +81,7 @@ def _entries(library, cell, related, pin):
         raise InputError(f"{cell} has {len(timing)} arcs from {related} to {pin}")
     values = []
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        values.append(1000 * table_entry(timing[0].get_group(kind), SLEW_INDEX, LOAD_INDEX))
+        values.append(1000 * table_at(timing[0].get_group(kind), SLEW, LOAD))
     return values
 
 
@@ -92,6 +129,20 @@ def _sequential(library, name, clock, data):
     return found
 
 
+def _tie(library, name, pin):
+    """(area in um2, output function, cell leakage in pW) of a tie cell."""
+    cells = [group for group in library.get_groups("cell") if group.args == [name]]
+    if len(cells) != 1:
+        raise InputError(f"no cell {name}")
+    function = _text(_pin(cells[0], pin).get("function", ""))
+    if function not in ("0", "1"):
+        raise InputError(f"{name} pin {pin} is not a constant, its function is {function!r}")
+    for key in ("area", "cell_leakage_power"):
+        if key not in cells[0]:
+            raise InputError(f"{name} has no {key}")
+    return float(cells[0]["area"]), function, float(cells[0]["cell_leakage_power"])
+
+
 def render(root="."):
     root = Path(root)
     kit = {path.name: path for path in kit_libraries()}
@@ -121,6 +172,16 @@ def render(root="."):
             for edge, values in edges.items():
                 lines += [f"   * - {corner}", f"     - ``{cell}``", f"     - {clock} {edge}"]
                 lines += [f"     - {value:.1f}" if value is not None else "     -" for value in values]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              "   * - corner", "     - cell", "     - output", "     - area (um2)", "     - leakage (pW)"]
+    for corner, own, theirs in CORNERS:
+        library = read_liberty(root / own)
+        shipped = _kit_cells(kit[theirs], [cell for cell, _ in KIT_TIES])
+        rows = [(cell, pin, _tie(library, cell, pin)) for cell, pin in TIES]
+        rows += [(cell, pin, _tie(shipped[cell], cell, pin)) for cell, pin in KIT_TIES]
+        for cell, pin, (area, function, leakage) in rows:
+            lines += [f"   * - {corner}", f"     - ``{cell}``", f"     - {pin} = {function}", f"     - {area:.2f}",
+                      f"     - {leakage:.1f}"]
     return "\n".join(lines) + "\n"
 
 

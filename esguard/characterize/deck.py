@@ -176,7 +176,8 @@ def leakage_deck(spec, ports, netlist, corner, index):
     own, since an operating point of several copies of a holding cell fell back to gmin stepping, which loses
     the nodesets."""
     route = spec.leakage[index]
-    lines = preamble(spec, ports, netlist, corner, f"esguard characterize {spec.name} leakage state {route.text} at "
+    state = route.text or "of the constant outputs"
+    lines = preamble(spec, ports, netlist, corner, f"esguard characterize {spec.name} leakage state {state} at "
                      f"{corner.name}")
     vector, levels = route.vectors[-1], spec.walk(route)[-1]
     lines += [f"xdut {' '.join(node(port) for port in ports)} {spec.name}",

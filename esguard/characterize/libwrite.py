@@ -172,6 +172,23 @@ def cell_group(spec, area, result=None, timing=None, power=None, index=None):
     return cell
 
 
+def constant_group(spec, area, result):
+    """A tie cell: the leakage of its one state, and outputs with a constant function and no timing."""
+    if not spec.constant:
+        raise InputError(f"{spec.name} has inputs, so it is no constant cell")
+    cell = Group("cell", [spec.name], [Attribute("area", number(area)),
+                                       Attribute("cell_footprint", quoted(spec.footprint))])
+    (when, watts), = result["leakage"]
+    cell.attributes.append(Attribute("cell_leakage_power", number(watts)))
+    cell.groups.append(Group("leakage_power", [], [Attribute("value", number(watts)), Attribute("when", quoted(when))]))
+    cell.groups += supply_pins()
+    for pin, function in spec.outputs.items():
+        group = signal_pin(pin, "output")
+        group.attributes.append(Attribute("function", quoted(function)))
+        cell.groups.append(group)
+    return cell
+
+
 def write_library(path, library, generator):
     text = "/* " + "\n   ".join(generator) + " */\n" + str(library) + "\n"
     path.parent.mkdir(parents=True, exist_ok=True)

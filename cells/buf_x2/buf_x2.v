@@ -1,0 +1,3 @@
+module buf_x2 (input A, output X);
+  assign X = A;
+endmodule
