@@ -86,13 +86,15 @@ The schematic of each cell is the hand-written CDL netlist ``cells/NAME/NAME.cdl
 layout. It is never derived from the layout. Every cell has the supply ports VDD and VSS on the rails.
 
 In ``signoff run signoff/esguard.toml`` the checks drc, abutment, lvs, pex, lef, original, rebuilt, lock, logic,
-liberty, arcs and faults pass on these six cells at tt and ss (see the Characterisation page for the Liberty
+liberty, arcs and faults pass on these eleven cells at tt and ss (see the Characterisation page for the Liberty
 files), the truth benches ``cel2_truth``, ``detff_truth`` and ``dicelat_truth`` and the glitch benches
 ``detff_glitch2`` and ``detff_glitch4`` pass at tt and ss with the held-state current of each truth bench (see
 the Benches page), and ``routed`` passes on the block ``rowtest`` (see the Block page). The run ends in
 ``SIGNOFF OPEN``, with spec open only for the row ``detff_area``, because signoff's spec check measures the
 bounding box of the drawn shapes, with the NWell past the cell's sides, and not the cell's outline (see the
-``detff_c_x1`` section). ``dicelat_area`` passes even on that bounding box.
+``detff_c_x1`` section). ``dicelat_area`` passes even on that bounding box. signoff's arcs check has no arc to
+simulate in the tie cells, so it does not simulate their leakage again, and their leakage deck is compared with
+the kit's tie cells instead (see ``tiehi_x1`` and ``tielo_x1``).
 
 Device sizes
 ------------

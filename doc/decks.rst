@@ -229,10 +229,10 @@ the kit's Metal1 area and fringe capacitance (35.015 aF/um2 and 39.585 aF/um), a
 For each corner the deck writes an ngspice deck on the extracted cell and runs it with one thread. Clock and
 data are straight ramps of the slew divided by 0.6, Q carries the load, and eight clock edges 4 ns apart walk
 the cell so that Q rises and falls once at each edge, with D moved midway between edges. Clock-to-Q runs from
-CLK to Q at half the supply. At the same time the bench ``benches/detff_edges.sp``, which is written by hand and
-uses another walk with 5 ns phases, runs through ``signoff sim signoff/esguard.toml detff_edges --corner C`` on
-signoff's own extraction (finding R13). The four figures that it prints must agree with the deck's, and a failed
-run or a missing or unreadable figure exits 2.
+CLK to Q at half the supply. At the same time the bench ``benches/detff_edges.sp``, a plain ngspice deck that
+shares no code with the match deck and uses another walk with 5 ns phases, runs through
+``signoff sim signoff/esguard.toml detff_edges --corner C`` on signoff's own extraction (finding R13). The four
+figures that it prints must agree with the deck's, and a failed run or a missing or unreadable figure exits 2.
 
 On this release the command as ``make decks`` runs it
 (``esguard match detff_c_x1 --corners tt,ss --pending signoff/pending``) gave these tables.

@@ -71,7 +71,7 @@ First plan
        sequential CDL with no candidate (exit 2)
      - In place (step 8). The faults check of ``signoff run signoff/esguard.toml`` catches
        ``keeper_removed``, where ``esguard static`` names YA and a state in which it floats.
-       ``tests/test_static.py`` holds the six library schematics (exit 0), a latch whose feedback is gone
+       ``tests/test_static.py`` holds the eleven library schematics (exit 0), a latch whose feedback is gone
        (exit 1, naming the node) and a cross-coupled pair whose only nodes are three-state outputs, which
        stores state with no candidate (exit 2).
    * - R5
