@@ -75,10 +75,17 @@ def broken(data, change):
 @pytest.mark.parametrize("change", ["unknown key", "missing limit", "limit in ps", "bound min", "slew in ps",
                                     "load as text", "net with itself", "net twice", "three nets", "missing pin",
                                     "nokit"])
-def test_spec_refused(tmp_path, run, change):
+def test_spec_refused(tmp_path, change):
     path = tmp_path / "match.yaml"
     path.write_text(yaml.safe_dump(broken(spec_data(), change)))
-    assert "match.yaml" in failure(run("match", "detff_c_x1", "--spec", path))
+    with pytest.raises(InputError, match="match.yaml"):
+        load_spec(path)
+
+
+def test_spec_refused_by_the_command(tmp_path, run):
+    path = tmp_path / "match.yaml"
+    path.write_text(yaml.safe_dump(broken(spec_data(), "nokit")))
+    assert "nokit" in failure(run("match", "detff_c_x1", "--spec", path))
 
 
 @pytest.mark.parametrize("text", ["", "cells: [detff_c_x1\n", "\x00\x01"])
