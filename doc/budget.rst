@@ -18,13 +18,13 @@ Limits
 ==========================================  ===========  ==================
 stage                                       make target  limit on 2 cores
 ==========================================  ===========  ==================
-set-up (venv, packages)                     ``setup``    3 min
-build all cells                             ``cells``    3 min
+set-up (venv, packages)                     ``setup``    2 min
+build all cells                             ``cells``    1 min
 QA decks                                    ``decks``    3 min
-extract and characterise, two corners       ``lib``      18 min
-route and stream the block                  ``block``    5 min
+extract and characterise, two corners       ``lib``      20 min
+route and stream the block                  ``block``    2 min
 ``signoff run``, with faults                ``signoff``  10 min
-pytest                                      ``test``     8 min
+pytest                                      ``test``     12 min
 ==========================================  ===========  ==================
 
 The QA decks stage is not in the architecture's table. Its 3 minutes were taken from the sign-off stage, whose
@@ -32,8 +32,12 @@ limit went from 14 to 11 minutes, when the stage had taken 241 s of its 840 s. W
 pytest stage took 313 s on two cores, past its 5 minutes, so one more minute went from the sign-off stage (10
 minutes, for the 283 s that it took in the same run) to pytest (6 minutes). The match deck's tests add two
 extractions and two ngspice runs to pytest, so two more minutes went from the stage that extracts and
-characterises (18 minutes, for the 663 s that it took in that run) to pytest (8 minutes). The limits still add
-up to 50 minutes and keep the margin of 10.
+characterises (18 minutes, for the 663 s that it took in that run) to pytest (8 minutes). With the five cells of
+the second release, a ``make budget`` run, while a CI run used the other six cores, gave 45 s for the set-up, 7 s for the build, 20 s for the route and
+932 s for the characterisation, and pytest took 554 s, past its 8 minutes. The limits were then set to the
+library as it stands. The set-up went to 2 minutes, the build to 1 and the route to 2, and these four minutes
+went to pytest (12 minutes). The characterisation got back its 2 minutes (20 minutes). The limits still add up
+to 50 minutes and keep the margin of 10.
 
 A stage that has no make target yet is reported as not built, never as within its limit.
 
@@ -45,33 +49,30 @@ Figures
 -------
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
-pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the glitch benches. The library held
-``inv_x1``, ``tap_x1``, ``fill_x1``, ``cel2_x1``, ``detff_c_x1`` and ``dicelat_x1``, all six characterised at
-tt and ss (126 ngspice decks). The four QA decks ran on the library, and the benches ``cel2_truth``,
-``detff_truth``, ``dicelat_truth``, ``detff_glitch2`` and ``detff_glitch4`` ran at tt and ss. The faults
-``cel2_hold_lost``, ``clk_swap``, ``dicelat_q_from_x3``, ``falling_arc_dropped``, ``ring_open``,
-``nwell_edge_moved``, ``dice_pair_close``, ``keeper_removed`` and ``pmos_held_on`` were planted, and the block
-``rowtest`` (1002 instances) was placed, routed, streamed and judged by ``routed``. The stages took 1333 s
-together.
+pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the five cells of the second release
+and set the limits above. The library held eleven cells, all characterised at tt and ss (154 ngspice decks). The
+five QA decks ran on the library, and the benches ``cel2_truth``, ``detff_truth``, ``dicelat_truth``,
+``detff_glitch2`` and ``detff_glitch4`` ran at tt and ss. The ten faults were planted, and the block ``rowtest``
+(922 instances) was placed, routed, streamed and judged by ``routed``. The stages took 2059 s together.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      31         180
-build all cells                             2          180
-QA decks                                    27         180
-extract and characterise                    663        1200
-route and stream                            14         300
-``signoff run``, with faults                283        600
-pytest                                      313        360
+set-up                                      44         120
+build all cells                             7          60
+QA decks                                    74         180
+extract and characterise                    953        1200
+route and stream                            21         120
+``signoff run``, with faults                497        600
+pytest                                      463        720
 ==========================================  =========  ==========
 
 All stages were within their limits, and ``make budget`` exited with 0. The sign-off ended in ``SIGNOFF OPEN``,
-with spec open only for ``detff_area``, and its faults check took 102 s for the nine faults. The 386 pytest cases
-passed. The pytest stage is the closest to its limit, at 87% of it. In a run before the glitch benches, the
-pytest stage took 254 s, so their test, which extracts two netlists and runs ngspice three times, took about
-60 s of it. In an earlier pytest run pinned to two cores, before the pairs and static decks, the set-up of
-``tests/test_drc.py``, which starts its KLayout and ``signoff`` cases together, took 126 s of the 238 s.
+with spec open only for ``detff_area``, and its faults check took 222 s for the ten faults. The 497 pytest cases
+passed. The sign-off stage is the closest to its limit, at 83% of it, and the characterisation is at 79%. The six
+cells of the first release had taken 663 s of characterisation in the run on the tree that added the glitch
+benches. In a pytest run pinned to two cores on the same tree, the set-up of ``tests/test_drc.py``, which starts
+its KLayout and ``signoff`` cases together, took 187 s of the 529 s.
 
 The same stages do not always take the same time here. With the same ngspice decks, the characterisation took
 634 s in the run before the glitch benches, 607 s in a run made when only the rings and hardened decks had been
