@@ -4,19 +4,19 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from tabulate import tabulate
 
-from esguard.characterize.corner import model_lines, read_corners
+from esguard.characterize.corner import all_corners, kit_root, model_lines, read_corners
 from esguard.characterize.ngspice import VALUE, run_deck
 from esguard.drc import SIGNOFF_OUT, inside, tool
 from esguard.errors import InputError
 from esguard.pending import close, judge, read_rows
 from esguard.spec import Limit, check_value
+from esguard.static import MODELS, logical_lines
 from esguard.yamlfile import read_yaml, validate
 
 
@@ -38,7 +38,6 @@ CELL = {
 FIGURES = ("rr", "rf", "fr", "ff")
 Q_EDGES = {"q_rise": ("rr", "fr"), "q_fall": ("rf", "ff")}
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnuma]?)$", re.I)
 
@@ -137,22 +136,6 @@ def value(text, where):
     return float(found[1]) * SUFFIX[found[2].lower()]
 
 
-def statements(path):
-    """(first line number, text) of each statement, continuations joined and comments dropped."""
-    found = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not found:
-                raise InputError(f"{path}:{number}: continuation line with no statement before it")
-            found[-1] = (found[-1][0], f"{found[-1][1]} {text[1:].strip()}")
-        else:
-            found.append((number, text))
-    return found
-
-
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -176,10 +159,12 @@ class Netlist:
         self.devices = []
         self.capacitors = []
         inside = False
-        for number, line in statements(path):
-            words = line.split()
+        for line in logical_lines(path):
+            number, words = line.number, line.text.split()
             where = f"{path}:{number}"
             head = words[0].lower()
+            if head.startswith("*"):
+                continue
             if head == ".subckt":
                 if len(words) < 2:
                     raise InputError(f"{where}: .subckt without a name")
@@ -192,13 +177,13 @@ class Netlist:
                 continue
             if not inside:
                 continue
-            if head.startswith("x") and len(words) >= 6 and words[5].lower() in MOS_MODELS:
+            if head.startswith("x") and len(words) >= 6 and words[5].lower() in MODELS:
                 nets = [net.lower() for net in words[1:5]]
                 self.devices.append(Device(words[0], *nets, words[5], tuple(words[6:])))
             elif head.startswith("c") and len(words) == 4:
                 self.capacitors.append((words[1].lower(), words[2].lower(), value(words[3], where)))
             else:
-                raise InputError(f"{where}: cannot read {line.strip()!r} (only MOS devices and capacitors)")
+                raise InputError(f"{where}: cannot read {line.text!r} (only MOS devices and capacitors)")
         if self.ports is None:
             raise InputError(f"{path}: no subcircuit {name}")
 
@@ -264,7 +249,7 @@ def leg_netlists(netlist, spec):
 
 def prove_legs(netlist, spec, folder):
     """netgen's proof that the legs are the same circuit with the like nets on the same pins."""
-    setup = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
+    setup = kit_root() / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
     if not setup.is_file():
         raise InputError(f"the kit's netgen setup {setup} is missing")
     netgen = tool("netgen", "the leg proof")
@@ -472,15 +457,6 @@ def report(name, proof, items, groups, listed, out):
     return close("match", verdicts, stale, out)
 
 
-def corner_names(path):
-    """Every corner that the limits file names."""
-    try:
-        entries = tomllib.loads(Path(path).read_text()).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise InputError(f"limits file {path} cannot be read: {error}") from None
-    return {entry.get("name") for entry in entries if isinstance(entry, dict)}
-
-
 def in_scope(rows, name, corners, requested):
     """The rows of this cell, less those of a corner of the limits file that this run does not simulate.
 
@@ -505,7 +481,7 @@ def run(args):
     if not all(names):
         raise InputError(f"--corners {args.corners}: an empty corner name")
     corners = read_corners(args.limits, names)
-    listed = in_scope(read_rows(args.pending, "match"), spec.name, corner_names(args.limits), names)
+    listed = in_scope(read_rows(args.pending, "match"), spec.name, set(all_corners(args.limits)), names)
     out = Path(args.out)
     if inside(out, SIGNOFF_OUT):
         raise InputError(f"--out {out} lies in {SIGNOFF_OUT}, which holds signoff's own reports")

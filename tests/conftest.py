@@ -16,10 +16,10 @@ LIBRARY = ("inv_x1", "tap_x1", "fill_x1", "cel2_x1", "detff_c_x1", "dicelat_x1",
            "tielo_x1")
 
 
-def esguard(*args):
+def esguard(*args, cwd=ROOT, env=None, timeout=120):
     command = [sys.executable, "-m", "esguard.cli", *map(str, args)]
-    return subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                          timeout=120)
+    return subprocess.run(command, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env,
+                          timeout=timeout)
 
 
 class Build:

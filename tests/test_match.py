@@ -3,13 +3,12 @@ import io
 import os
 import shutil
 import subprocess
-import sys
 
 import klayout.db as db
 import pytest
 import yaml
 
-from conftest import ROOT, extract, failure
+from conftest import ROOT, esguard, extract, failure
 from esguard.errors import InputError
 from esguard.match import (Netlist, agreement_rows, bench_figures, deck_figures, edge_rows, in_scope, judge_rows,
                            leg_rows, load_spec, prove_legs, report)
@@ -32,9 +31,8 @@ def spec_data():
     return yaml.safe_load(SPEC.read_text())
 
 
-def match_in(root, *args):
-    command = [sys.executable, "-m", "esguard.cli", "match", *map(str, args)]
-    return subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+def match_in(root, *args, env=None):
+    return esguard("match", *args, cwd=root, env=env, timeout=300)
 
 
 def netlist(tmp_path, text):
@@ -330,7 +328,5 @@ def test_command_fails_on_a_garbled_independent_run(project, tmp_path):
                     f'exit 0; fi\nexec {real} "$@"\n')
     fake.chmod(0o755)
     environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
-    command = [sys.executable, "-m", "esguard.cli", "match", "detff_c_x1", "--corners", "tt"]
-    result = subprocess.run(command, cwd=project, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            timeout=300, env=environment)
+    result = match_in(project, "detff_c_x1", "--corners", "tt", env=environment)
     assert "signoff sim" in failure(result)

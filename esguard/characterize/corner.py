@@ -41,8 +41,8 @@ def _number(entry, key, where):
     return float(value)
 
 
-def read_corners(path, names):
-    """The named corners of the specification's limits file, in the order asked."""
+def all_corners(path):
+    """Every corner of the specification's limits file, by name."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"limits file {path} does not exist")
@@ -70,7 +70,12 @@ def read_corners(path, names):
         if not (isinstance(libs, list) and len(libs) == 1 and isinstance(libs[0], str) and libs[0].endswith(".lib")):
             raise InputError(f"{where}: lib must name exactly one .lib file, got {libs!r}")
         found[name] = Corner(name, process, _number(entry, "vdd", where), _number(entry, "temp", where), libs[0])
+    return found
 
+
+def read_corners(path, names):
+    """The named corners of the specification's limits file, in the order asked."""
+    found = all_corners(path)
     if len(set(names)) != len(names):
         raise InputError(f"a corner is named twice in {', '.join(names)}")
     missing = [name for name in names if name not in found]
