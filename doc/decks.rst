@@ -108,7 +108,10 @@ holds it open.
 
 It then runs ``decks/hardened.drc`` in KLayout once for each top cell and reads the report database that the deck
 writes to ``build/esguard/drc/hardened/CELL.lyrdb``. A rule that is missing from the report exits 2. The deck
-reads its values from ``cells/template.yaml`` and ``spec/rings.yaml``.
+reads its values from ``cells/template.yaml`` and ``spec/rings.yaml``. The template rules ``ESG.nw.edge`` and
+``ESG.psd.edge`` apply to row cells only. A top cell that is not on the template (a block, or a cell of another
+height) shows both rows as n/a with the reason, such as an outline 3.780 um high, and the count line counts them
+as n/a.
 
 =================  ============================================================================================  ==========
 rule               requirement                                                                                   cells
@@ -168,17 +171,37 @@ a hardened library must have none.
 
 The CDL is read in the kit's form: ``.SUBCKT`` and ``.ENDS``, ``*.PININFO`` for the port directions, continuation
 lines, MOS devices of the kit's models and ``X`` instances of other subcircuits of the file, which are
-flattened. Resistors are read as closed switches and capacitors are left out, and the table's note counts both.
-With several subcircuits in the file, every one that no other instantiates is judged, or the one that ``--cell``
-names. A missing file, a file with no subcircuit, an unterminated subcircuit, a port with no direction, an
-instance of an unknown subcircuit and a device model that is not the kit's exit 2.
+flattened. Resistors are read as closed switches. Capacitors and diodes (``DNAME N+ N- MODEL``, such as an
+antenna diode) are left out, because they carry no hold current in normal operation, and the table's note counts
+all three. With several subcircuits in the file, every one that no other instantiates is judged, or the one that
+``--cell`` names. The reader is the module ``esguard/cdl.py``, which the match deck uses too. A missing file, a
+file with no subcircuit, an unterminated subcircuit, a port with no direction, an instance of an unknown
+subcircuit, a device model that is not the kit's, a diode line without its model and any other device letter
+exit 2.
+
+The supplies are the ports marked P or G in ``*.PININFO`` and the ports that ``--power`` and ``--ground`` name
+(VDD and VSS by default, the template's rails), whatever direction they are marked with. Schematic tools
+commonly mark supplies B, and such a port is still held at its level and never enumerated as an input, so no
+printed state lists it. Every other port marked B is an input. A port named by ``--power`` that is marked G, or
+the reverse, a port named by both options, and a name that is no port of the judged cell while the cell has no
+port marked P (for ``--power``) or G (for ``--ground``) exit 2.
+
+The deck also reads a netlist as ``signoff extract`` writes it, with the kit's MOS devices as ``X`` lines and
+the parasitic capacitors, which are left out. Such a netlist has no ``*.PININFO``, so ``--directions CDL`` names
+the cell's schematic, whose ``*.PININFO`` gives the directions of the ports. A port without a direction there,
+and an extracted netlist judged without ``--directions``, exit 2. The extracted nets keep the spelling that Magic
+gives them (``ya`` for the schematic's YA), and a pending row of the static deck must use that spelling.
 
 The deck works at switch level. An NMOS conducts with its gate at 1 and a PMOS with its gate at 0, both ways
 between source and drain. A candidate is every net that drives a gate and is neither a supply nor an input port,
 and every output port unless ``--three-state`` names it (findings R4 and R16 of the design review). The middle
 node of a series stack drives no gate and drops out. For every input vector the deck finds every stable state
 that the cell can hold. Each net with a conducting path to a supply or an input port takes that level, no path
-may join a 1 and a 0, and a net with no such path keeps its level. Only the nets that propagation cannot decide
+may join a 1 and a 0, and a net with no such path keeps its level. A MOS whose gate is on one of its channel
+terminals and whose other channel terminal is on a supply of its own type (an NMOS to ground, a PMOS to power)
+clamps that net at the supply's level, as the bias node of a tie cell is held, and the note names the net.
+Source and drain are interchangeable here, because an extracted netlist writes them in no electrical order. An
+NMOS wired that way to power, or a PMOS to ground, clamps nothing. Only the nets that propagation cannot decide
 are branched on, which in practice are the nets of feedback loops. Power-up can leave the cell in any stable
 state, so all of them count. A candidate with no conducting path to a supply or an input port in some stable
 state has no static hold path, and the table gives the first such state. A cell with two or more stable states

@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,11 +15,11 @@ from esguard import pending
 from esguard.errors import InputError
 from esguard.gds import read_layout
 from esguard.spec import KIT, RINGS, load_deck_template, load_spec
+from esguard.tools import inside, own_out, tool
 
 
 NAME = "esguard-drc"
 CONFIG = Path("build/esguard/drc.toml")
-SIGNOFF_OUT = Path("build/signoff")
 DECKS = Path("decks")
 LEF = ["build/lef/esguard.lef", "build/lef/esg_site.lef"]
 SIGNOFF_SECONDS = 3600
@@ -44,8 +43,25 @@ def units(value, dbu):
     return int(round(value / dbu))
 
 
-def top_cells(path, template):
-    """The top cells of a GDS as (name, row); a row cell has one prBoundary box of its own on the site."""
+def off_template(boundary, site, height, dbu):
+    """Why a top cell's prBoundary is not a row cell's outline on the template, or None when it is one."""
+    box = boundary.bbox()
+    if boundary.is_empty():
+        return "no prBoundary outline"
+    if boundary.count() != 1 or not boundary.is_box():
+        return "its prBoundary is not one box"
+    if box.left != 0 or box.bottom != 0:
+        return f"its outline starts at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}), not at the origin"
+    if box.height() != height:
+        return f"its outline is {box.height() * dbu:.3f} um high, not the template's {height * dbu:.3f} um"
+    if box.width() % site:
+        return f"its outline is {box.width() * dbu:.3f} um wide, no whole number of {site * dbu:.3f} um sites"
+    return None
+
+
+def placed_cells(path, template):
+    """The top cells of a GDS as (name, reason), where the reason says why a cell is not on the template and is
+    None for a row cell, which has one prBoundary box of its own on the site."""
     layout, tops = read_layout(path)
     index = layout.find_layer(*template.layer("prBoundary"))
     site = units(template.site_width, layout.dbu)
@@ -53,11 +69,13 @@ def top_cells(path, template):
     found = []
     for cell in tops:
         boundary = db.Region(cell.shapes(index)) if index is not None else db.Region()
-        box = boundary.bbox()
-        row = (boundary.count() == 1 and boundary.is_box() and box.left == 0 and box.bottom == 0
-               and box.height() == height and box.width() > 0 and box.width() % site == 0)
-        found.append((cell.name, row))
+        found.append((cell.name, off_template(boundary, site, height, layout.dbu)))
     return found
+
+
+def top_cells(path, template):
+    """The top cells of a GDS as (name, row)."""
+    return [(name, reason is None) for name, reason in placed_cells(path, template)]
 
 
 def lef_macros(paths):
@@ -135,13 +153,6 @@ def place(value):
     return "({:.3f}, {:.3f})-({:.3f}, {:.3f})".format(*corners)
 
 
-def tool(name, why):
-    path = shutil.which(name)
-    if path is None:
-        raise InputError(f"{name} is not on PATH, so {why} cannot be run")
-    return path
-
-
 def deck_rules(deck, row):
     return [rule for rule in RULES[deck] if row or rule not in ROW_RULES]
 
@@ -207,11 +218,6 @@ def check_kit():
         raise InputError(f"{Path(root) / KIT}: kit not installed")
 
 
-def inside(path, folder):
-    path, folder = path.resolve(), folder.resolve()
-    return path == folder or folder in path.parents
-
-
 def check_cells(args, tops):
     rows = [name for name, row in tops if row]
     if not rows:
@@ -245,28 +251,39 @@ def kit_verdict(items):
     return False, f"{failed[0]['status']}: {names}{listed}"
 
 
-def print_verdicts(names, kit, decked, words, values, listed):
-    """Prints the table and the violation lines and returns the exit status."""
+def print_verdicts(names, kit, decked, words, values, listed, idle=None):
+    """Prints the table and the violation lines and returns the exit status.
+
+    idle maps a cell that is not on the template to the reason, and its template rules show as n/a."""
+    idle = idle or {}
     results, table, lines = [], [], []
     for name in names + sorted(set(kit) - set(names)):
         passed, text = kit_verdict(kit[name])
         results.append((name, "kit", passed))
-        table.append([name, "kit", "kit rules", text])
+        table.append([name, "kit", "kit rules", text, len(results) - 1])
         for item in kit[name]:
             if item["status"] != "pass":
                 rule = item["name"].partition("/")[2] or item["name"]
                 lines.append((len(results) - 1, f"drc: {name}: kit: {rule}: {item['text']}"))
-        for rule, places in decked.get(name, {}).items():
-            results.append((name, rule, not places))
-            table.append([name, rule, values[rule], f"{len(places)} violation{'' if len(places) == 1 else 's'}"])
-            lines += [(len(results) - 1, f"drc: {name}: {rule}: {words[rule]} at {where}") for where in places]
+        places = decked.get(name, {})
+        for rule in words:
+            if rule in places:
+                results.append((name, rule, not places[rule]))
+                count = len(places[rule])
+                table.append([name, rule, values[rule], f"{count} violation{'' if count == 1 else 's'}",
+                              len(results) - 1])
+                lines += [(len(results) - 1, f"drc: {name}: {rule}: {words[rule]} at {where}")
+                          for where in places[rule]]
+            elif rule in ROW_RULES and name in idle:
+                table.append([name, rule, values[rule], f"not on the template: {idle[name]}", None])
     verdicts, stale = pending.judge(results, listed)
-    for entry, verdict in zip(table, verdicts):
-        entry.append(verdict)
+    for entry in table:
+        entry[-1] = "n/a" if entry[-1] is None else verdicts[entry[-1]]
     print(tabulate(table, headers=["cell", "rule", "value", "found", "verdict"]))
     for index, line in lines:
         print(line + (" (open)" if verdicts[index] == "open" else ""))
-    return pending.close("drc", verdicts, stale, sys.stdout)
+    count = sum(1 for entry in table if entry[-1] == "n/a")
+    return pending.close("drc", verdicts + ["n/a"] * count, stale, sys.stdout, count)
 
 
 def run(args):
@@ -281,15 +298,14 @@ def run(args):
         if args.deck not in RULES:
             raise InputError(f"{deck}: esguard does not know the rules of deck {args.deck}")
     listed = pending.read_rows(args.pending, "drc")
-    out = Path(args.out)
+    out = own_out(args.out)
     if inside(CONFIG, out):
         raise InputError(f"--out {out} would hold {CONFIG}, which signoff would erase")
-    if inside(out, SIGNOFF_OUT):
-        raise InputError(f"--out {out} lies in {SIGNOFF_OUT}, which holds signoff's own reports")
     signoff = tool("signoff", "the kit's rules")
     if deck is not None:
         tool("klayout", "the deck")
-    tops = top_cells(args.gds, template)
+    placed = placed_cells(args.gds, template)
+    tops = [(name, reason is None) for name, reason in placed]
     check_cells(args, tops)
 
     # kit rules
@@ -312,7 +328,8 @@ def run(args):
         "ESG.psd.edge": "template bands",
         "ESG.tap.d": spec["tap_distance"].text(),
     }
-    return print_verdicts([name for name, _ in tops], kit, decked, RULES.get(args.deck, {}), values, listed)
+    idle = {name: reason for name, reason in placed if reason is not None} if deck is not None else {}
+    return print_verdicts([name for name, _ in tops], kit, decked, RULES.get(args.deck, {}), values, listed, idle)
 
 
 def add_parser(commands):

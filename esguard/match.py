@@ -10,13 +10,13 @@ from pathlib import Path
 
 from tabulate import tabulate
 
+from esguard.cdl import read_cdl
 from esguard.characterize.corner import all_corners, kit_root, model_lines, read_corners
 from esguard.characterize.ngspice import VALUE, run_deck
-from esguard.drc import SIGNOFF_OUT, inside, tool
 from esguard.errors import InputError
 from esguard.pending import close, judge, read_rows
 from esguard.spec import Limit, check_value
-from esguard.static import MODELS, logical_lines
+from esguard.tools import own_out, tool
 from esguard.yamlfile import read_yaml, validate
 
 
@@ -136,17 +136,6 @@ def value(text, where):
     return float(found[1]) * SUFFIX[found[2].lower()]
 
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    model: str
-    parameters: tuple
-
-
 class Netlist:
     """One subcircuit of Magic's extraction: its MOS devices and its capacitors, nets in lower case."""
 
@@ -155,37 +144,24 @@ class Netlist:
         if not path.is_file():
             raise InputError(f"{path}: extracted netlist not found")
         self.path = path
-        self.ports = None
-        self.devices = []
-        self.capacitors = []
-        inside = False
-        for line in logical_lines(path):
-            number, words = line.number, line.text.split()
-            where = f"{path}:{number}"
-            head = words[0].lower()
-            if head.startswith("*"):
-                continue
-            if head == ".subckt":
-                if len(words) < 2:
-                    raise InputError(f"{where}: .subckt without a name")
-                if words[1].lower() == name.lower():
-                    inside = True
-                    self.ports = [port.lower() for port in words[2:]]
-                continue
-            if head == ".ends":
-                inside = False
-                continue
-            if not inside:
-                continue
-            if head.startswith("x") and len(words) >= 6 and words[5].lower() in MODELS:
-                nets = [net.lower() for net in words[1:5]]
-                self.devices.append(Device(words[0], *nets, words[5], tuple(words[6:])))
-            elif head.startswith("c") and len(words) == 4:
-                self.capacitors.append((words[1].lower(), words[2].lower(), value(words[3], where)))
-            else:
-                raise InputError(f"{where}: cannot read {line.text!r} (only MOS devices and capacitors)")
-        if self.ports is None:
+        subcircuit = read_cdl(path).get(name.lower())
+        if subcircuit is None:
             raise InputError(f"{path}: no subcircuit {name}")
+        self.ports = [port.lower() for port in subcircuit.ports]
+        self.devices = [device._replace(drain=device.drain.lower(), gate=device.gate.lower(),
+                                        source=device.source.lower(), bulk=device.bulk.lower())
+                        for device in subcircuit.transistors]
+
+        # a wire resistance, a diode, an instance or a capacitor without its value cannot be summed
+        others = [device.name for device in subcircuit.resistors + subcircuit.diodes]
+        others += [name for name, *_ in subcircuit.instances]
+        others += [capacitor.name for capacitor in subcircuit.capacitors if capacitor.value is None]
+        if others:
+            first = min((subcircuit.lines[name.lower()] for name in others), key=lambda line: line.number)
+            raise InputError(f"{path}:{first.number}: cannot read {first.text!r} (only MOS devices and capacitors)")
+        self.capacitors = [(capacitor.first.lower(), capacitor.second.lower(),
+                            value(capacitor.value, f"{path}:{subcircuit.lines[capacitor.name.lower()].number}"))
+                           for capacitor in subcircuit.capacitors]
 
     @property
     def nets(self):
@@ -482,9 +458,7 @@ def run(args):
         raise InputError(f"--corners {args.corners}: an empty corner name")
     corners = read_corners(args.limits, names)
     listed = in_scope(read_rows(args.pending, "match"), spec.name, set(all_corners(args.limits)), names)
-    out = Path(args.out)
-    if inside(out, SIGNOFF_OUT):
-        raise InputError(f"--out {out} lies in {SIGNOFF_OUT}, which holds signoff's own reports")
+    out = own_out(args.out)
     signoff = tool("signoff", "the extraction and the independent run")
     tool("ngspice", "the edge balance")
 

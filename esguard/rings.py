@@ -233,7 +233,10 @@ def check_cell(cell, spec):
         distance, where = farthest(diffusion, cell.tap_contacts[tap], cell.dbu)
         shown = "no contact" if math.isinf(distance) else f"{distance:.3f} um"
         findings = []
-        if not limit.holds(distance):
+        if math.isinf(distance):
+            findings.append(f"tap too far: {kind} diffusion at {place(where, cell.dbu)} has no {NAMES[tap]} "
+                            f"contact")
+        elif not limit.holds(distance):
             findings.append(f"tap too far: {kind} diffusion at {place(where, cell.dbu)} is {shown} from the "
                             f"nearest {NAMES[tap]} contact, more than {limit.value:g} um")
         rows.append((item, check, shown, limit.text(), True, findings))

@@ -241,6 +241,16 @@ def row_block(layout):
         x += child.bbox_per_layer(layer(layout, "prBoundary")).width() * layout.dbu
 
 
+def short_outline(layout):
+    """inv_x1 renamed and given an outline of the kit's row height, so a cell of another height."""
+    cell = layout.cell("inv_x1")
+    cell.name = "short_x1"
+    shapes = cell.shapes(layer(layout, "prBoundary"))
+    width = db.Region(shapes).bbox().width() * layout.dbu
+    shapes.clear()
+    shapes.insert(box(0, 0, width, 3.78))
+
+
 def nwell_up(layout):
     cell = layout.cell("inv_x1")
     shapes = cell.shapes(layer(layout, "NWell"))
@@ -262,10 +272,12 @@ def commands(library, tmp_path_factory):
     extra = combined(library, folder / "extra.gds", "tap_x1", extra=sliver)
     moved = combined(library, folder / "moved.gds", "tap_x1", "inv_x1", extra=nwell_up)
     blk = combined(library, folder / "blk.gds", "tap_x1", "inv_x1", extra=row_block)
+    short = combined(library, folder / "short.gds", "inv_x1", extra=short_outline)
     cases = {
         "one cell": ([library.out / "gds" / "tap_x1.gds"], None, None),
         "extra cell": ([extra], None, None),
         "block": ([blk, "--deck", "hardened"], None, None),
+        "other height": ([short, "--deck", "hardened"], None, None),
         "signoff pending": ([extra], None, "esguard-drc:drc:extra/*   a planted kit violation that signoff lists\n"),
         "listed miss": ([moved, "--deck", "hardened"], LISTED, None),
     }
@@ -560,10 +572,43 @@ def test_extra_cell_fails_on_its_kit_rules(commands):
 def test_block_judged_as_block(commands):
     result = commands["block"].result()
     assert result.returncode == 0, result.stdout + result.stderr
-    assert [row[1] for row in rows(result.stdout, "blk")] == ["kit", "ESG.ring.w", "ESG.ring.poly", "ESG.tap.d"]
+    assert [row[1] for row in rows(result.stdout, "blk")] == ["kit", "ESG.ring.w", "ESG.ring.poly", "ESG.nw.edge",
+                                                               "ESG.psd.edge", "ESG.tap.d"]
+    assert [row[-1] for row in rows(result.stdout, "blk")] == ["pass", "pass", "pass", "n/a", "n/a", "pass"]
+    assert "drc: 4 passed, 0 failed, 0 open, 2 n/a, 0 stale pending rows" in result.stdout.splitlines()
     config = (commands["block"].root / "build" / "esguard" / "drc.toml").read_text()
     assert "[library]" not in config
     assert '[[cell]]\nname = "blk"\n' in config and "row = false" in config
+
+
+def test_cell_of_another_height_has_its_template_rules_na(commands):
+    result = commands["other height"].result()
+    assert result.returncode == 0, result.stdout + result.stderr
+    short = rows(result.stdout, "short_x1")
+    assert [row[1] for row in short] == ["kit", "ESG.ring.w", "ESG.ring.poly", "ESG.nw.edge", "ESG.psd.edge",
+                                         "ESG.tap.d"]
+    reason = "not on the template: its outline is 3.780 um high, not the template's 5.460 um"
+    for row in short[3:5]:
+        assert row[-1] == "n/a" and reason in " ".join(row), row
+    assert [row[-1] for row in short if row[1] not in ("ESG.nw.edge", "ESG.psd.edge")] == ["pass"] * 4
+    assert "drc: 4 passed, 0 failed, 0 open, 2 n/a, 0 stale pending rows" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("x, y, width, height, reason", [
+    (0, 0, 4 * 0.48, 5.46, None),
+    (0, 0, 4 * 0.48, 3.78, "its outline is 3.780 um high, not the template's 5.460 um"),
+    (0, 0, 4 * 0.48 + 0.01, 5.46, "its outline is 1.930 um wide, no whole number of 0.480 um sites"),
+    (0.48, 0, 4 * 0.48, 5.46, "its outline starts at (0.480, 0.000), not at the origin"),
+])
+def test_reason_off_the_template(x, y, width, height, reason):
+    boundary = box(x, y, x + width, y + height)
+    assert drc.off_template(boundary, units(0.48), units(5.46), 0.001) == reason
+
+
+def test_reason_without_one_box():
+    assert drc.off_template(db.Region(), 480, 5460, 0.001) == "no prBoundary outline"
+    two = box(0, 0, 0.48, 5.46) + box(0.96, 0, 1.44, 5.46)
+    assert drc.off_template(two, 480, 5460, 0.001) == "its prBoundary is not one box"
 
 
 def test_signoff_pending_miss_is_a_violation(commands):

@@ -173,6 +173,9 @@ def test_tap_distance_with_no_contact(tmp_path):
     result = rings(gds)
     assert result.returncode == 1
     assert rows(result.stdout)["nmos diffusion to the nearest p-tap contact"] == ("no contact", "fail")
+    found = [line for line in result.stdout.splitlines() if line.startswith("rings: ") and ": tap_nmos: " in line]
+    assert len(found) == 1 and found[0].endswith(" has no p-tap contact"), found
+    assert "is no contact" not in result.stdout
 
 
 # closure

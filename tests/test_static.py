@@ -230,7 +230,8 @@ def test_listed_row_with_nothing_failing_fails(tmp_path):
     ("no_direction", "no_direction.cdl:2: port Y of inv has no direction in *.PININFO"),
     ("wrong_kit", "wrong_kit.cdl:4: MN1: model nokit_nmos is not one of the kit's MOS models"),
     ("unknown_instance", "unknown_instance.cdl:4: X1 instantiates inv, which is no subcircuit of this file"),
-    ("diode", "diode.cdl:6: cannot read 'DD1 VSS A dantenna m=1 w=780n l=780n'"),
+    ("diode_no_model", "diode_no_model.cdl:6: DD1: expected DNAME N+ N- MODEL, got 'DD1 VSS A'"),
+    ("inductor", "inductor.cdl:6: cannot read 'LL1 Y VSS 1n' (devices M, X, R, C and D only)"),
     ("ratioed", "pseudo: no stable state under A=1"),
 ])
 def test_bad_netlist(name, expected):
@@ -258,3 +259,104 @@ def test_tie_cell_without_its_diode_floats(tmp_path, name, diode, output):
     rows = table(result.stdout)
     assert rows[(name, output)][0] == "floats" and rows[(name, "n")][0] == "floats"
     assert rows[(name, output)][2] == 2
+
+
+# supplies as schematic tools mark them
+
+def supplies_marked_b(tmp_path, path):
+    text = path.read_text()
+    marked = re.sub(r"\b(VDD|VSS):[PG]\b", r"\1:B", text)
+    assert marked != text and ":P" not in marked and ":G" not in marked
+    copy = tmp_path / path.name
+    copy.write_text(marked)
+    return copy
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_library_cell_with_supplies_marked_b(tmp_path, name):
+    committed = static(ROOT / "cells" / name / f"{name}.cdl")
+    marked = static(supplies_marked_b(tmp_path, ROOT / "cells" / name / f"{name}.cdl"))
+    assert (marked.returncode, marked.stdout, marked.stderr) == (committed.returncode, committed.stdout,
+                                                                 committed.stderr)
+
+
+def test_latch_without_keeper_with_supplies_marked_b(tmp_path):
+    # the states are those of VDD at 1 and VSS at 0, as with the supplies marked P and G, and list neither
+    committed = static(case("tg_latch_no_keeper"))
+    result = static(supplies_marked_b(tmp_path, case("tg_latch_no_keeper")))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert violations(result.stdout) == [("tglatch", "Q", "CK=0 D=0 CKB=1 Q=Z")]
+    assert result.stdout == committed.stdout
+    assert not re.search(r"\bVDD=|\bVSS=", result.stdout)
+
+
+@pytest.mark.parametrize("options", [
+    ["--power", "VDDA", "VDDB"],
+    ["--power", "VDDB", "VDDA"],
+    ["--power", "VDDB", "--ground", "VSS", "--power", "VDDA"],
+    ["--ground", "VSS", "--power", "VDDA", "--power", "VDDB"],
+])
+def test_two_supplies_named_in_either_order(options):
+    result = static(case("two_supplies"), *options)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout) == {("twosup", "X"): ("held", "", 2), ("twosup", "Y"): ("held", "", 2)}
+    assert "VDDA=" not in result.stdout and "VDDB=" not in result.stdout
+
+
+@pytest.mark.parametrize("name, options, expected", [
+    ("latch", ["--power", "VSS"], "--power VSS: port VSS of latch is marked G in *.PININFO"),
+    ("latch", ["--ground", "VDD"], "--ground VDD: port VDD of latch is marked P in *.PININFO"),
+    ("two_supplies", ["--power", "VDDA", "--ground", "GND"],
+     "--ground GND: no port of twosup, which has no port marked G either"),
+    ("two_supplies", [], "--power VDD (the default): no port of twosup, which has no port marked P either"),
+    ("two_supplies", ["--power", "VDDA", "VDDB", "--ground", "VDDA"],
+     "port VDDA of twosup is named by both --power and --ground"),
+])
+def test_bad_supply(name, options, expected):
+    assert expected in refused(static(case(name), *options))
+
+
+def test_supply_named_that_is_no_port_of_a_cell_with_a_g_port():
+    result = static(case("latch"), "--ground", "GND")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout) == {("latch", node): ("held", "", 6) for node in ("CKB", "Q", "X")}
+
+
+# diodes
+
+def test_diode_left_out_and_counted():
+    result = static(case("diode"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "note: 0 resistors read as closed switches, 0 capacitors left out, 1 diode left out" in result.stdout
+
+
+def test_latch_beside_a_diode_subcircuit():
+    result = static(case("antenna_latch"), "--cell", "latch")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert table(result.stdout) == {("latch", node): ("held", "", 6) for node in ("CKB", "Q", "X")}
+    assert "1 diode left out" in result.stdout
+
+
+# nets clamped by a diode-connected MOS
+
+@pytest.mark.parametrize("name, cells, bias_held_by", [
+    ("tiehi_diode", ("tiehi", "tiehi_swapped"), "HI"),
+    ("tielo_diode", ("tielo", "tielo_swapped"), "LO"),
+])
+def test_bias_node_clamped_by_a_diode(name, cells, bias_held_by):
+    for cell in cells:
+        result = static(case(name), "--cell", cell)
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert table(result.stdout) == {(cell, bias_held_by): ("held", "", 1), (cell, "n"): ("held", "", 1)}
+        assert "held by a diode-connected MOS: n" in result.stdout
+
+
+@pytest.mark.parametrize("name, cell, state", [
+    ("tiehi_diode", "tiehi_on_vdd", "HI=1 n=0"),
+    ("tielo_diode", "tielo_on_vss", "LO=0 n=1"),
+])
+def test_diode_on_the_other_supply_clamps_nothing(name, cell, state):
+    result = static(case(name), "--cell", cell)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert (cell, "n", state) in violations(result.stdout)
+    assert "held by a diode-connected MOS" not in result.stdout

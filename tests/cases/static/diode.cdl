@@ -1,4 +1,4 @@
-* an inverter with an antenna diode on its input, a device that static does not read
+* an inverter with an antenna diode on its input, which static reads and leaves out
 .SUBCKT inv A Y VDD VSS
 *.PININFO A:I Y:O VDD:P VSS:G
 MN1 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u

@@ -57,7 +57,7 @@ decks page of the reference manual.
 
 | folder | holds |
 |---|---|
-| `esguard/` | the Python package: the command line, the template, `layout/` (Magic and klayout.db), `characterize/` (ngspice, Liberty and Verilog views) and the decks `rings.py`, `drc.py`, `pairs.py`, `static.py` and `match.py` |
+| `esguard/` | the Python package: the command line, the template, `layout/` (Magic and klayout.db), `characterize/` (ngspice, Liberty and Verilog views), the decks `rings.py`, `drc.py`, `pairs.py`, `static.py` and `match.py`, the CDL and netlist reader `cdl.py` that `static` and `match` share, and `tools.py`, which finds the tools that the decks run |
 | `cells/` | each cell's sources in `cells/NAME/` (`NAME.cdl`, `NAME.v`, `layout.py`, and `char.yaml` for its characterisation), and the row template `cells/template.yaml` |
 | `spec/` | the limits of the QA decks (`rings.yaml`, `pairs.yaml`, `match.yaml`) |
 | `decks/` | the project's KLayout rule deck `hardened.drc` |
