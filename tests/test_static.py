@@ -1,4 +1,6 @@
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -360,3 +362,34 @@ def test_diode_on_the_other_supply_clamps_nothing(name, cell, state):
     assert result.returncode == 1, result.stdout + result.stderr
     assert (cell, "n", state) in violations(result.stdout)
     assert "held by a diode-connected MOS" not in result.stdout
+
+
+# the kit's own schematics, with their supplies marked B and an antenna cell of two diodes
+
+KIT_CDL = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "cdl" / \
+    "sg13g2_stdcell.cdl"
+
+
+def test_kit_standard_cells():
+    # six cells drive the three-state output Z, which floats while TE is low unless it is named
+    result = static(KIT_CDL)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert {cell for cell, node, _ in violations(result.stdout)} == {
+        "sg13g2_ebufn_2", "sg13g2_ebufn_4", "sg13g2_ebufn_8", "sg13g2_einvn_2", "sg13g2_einvn_4", "sg13g2_einvn_8"}
+    assert {node for _, node, _ in violations(result.stdout)} == {"Z"}
+    named = static(KIT_CDL, "--three-state", "Z")
+    assert named.returncode == 0, named.stdout + named.stderr
+    assert not re.search(r"\bVDD=|\bVSS=", named.stdout)
+
+
+@pytest.mark.parametrize("cell, nodes", [
+    ("sg13g2_antennanp", {}),
+    ("sg13g2_dlhq_1", {"Q": ("held", "", 6)}),
+])
+def test_kit_cell_by_name(cell, nodes):
+    result = static(KIT_CDL, "--cell", cell)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = table(result.stdout)
+    assert all(rows[(cell, node)] == verdict for node, verdict in nodes.items())
+    if cell == "sg13g2_antennanp":
+        assert "2 diodes left out" in result.stdout
