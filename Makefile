@@ -10,7 +10,7 @@ UNTIMED := $(filter-out $(TIMED),$(CELLS))
 
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-.PHONY: all setup cells decks lib views block docs signoff test budget clean
+.PHONY: all setup cells decks lib views block docs study signoff test budget clean
 
 all: setup cells decks lib block signoff
 
@@ -61,6 +61,10 @@ docs: setup block
 	$(ESGUARD) template-doc --output doc/template.rst
 	$(ESGUARD) datasheet --output doc/datasheet.inc
 	$(BIN)/python flow/render.py build/block/rowtest.gds doc/block.png 900 900
+
+# the study beside the kit's cells, which runs the comparison benches through signoff sim and writes its page
+study: cells
+	$(BIN)/python study/compare.py --output doc/comparison.rst
 
 signoff: cells
 	signoff run signoff/esguard.toml

@@ -16,7 +16,7 @@ from esguard.characterize.ngspice import VALUE, run_deck
 from esguard.errors import InputError
 from esguard.pending import close, judge, read_rows
 from esguard.spec import Limit, check_value
-from esguard.tools import own_out, tool
+from esguard.tools import own_out, printed_figures, tool
 from esguard.yamlfile import read_yaml, validate
 
 
@@ -349,16 +349,7 @@ def deck_figures(log):
 
 def bench_figures(text, bench, corner):
     """The four figures of the bench in ps from what signoff sim printed for one corner."""
-    head = f"{bench} {corner}: "
-    lines = [line for line in text.splitlines() if line.startswith(head)]
-    if len(lines) != 1:
-        raise InputError(f"signoff sim printed {len(lines)} result lines of {bench} at {corner}, not one")
-    printed = {}
-    for part in lines[0][len(head):].split(", "):
-        name, equals, number = part.partition("=")
-        if not equals or not name:
-            raise InputError(f"signoff sim: cannot read {part!r} in {lines[0]!r}")
-        printed[name.strip()] = number.strip()
+    printed = printed_figures(text, bench, corner)
     found = {}
     for name in FIGURES:
         key = f"tcq_{name}_ps"

@@ -25,3 +25,20 @@ def own_out(out):
     if inside(out, SIGNOFF_OUT):
         raise InputError(f"--out {out} lies in {SIGNOFF_OUT}, which holds signoff's own reports")
     return out
+
+
+def printed_figures(text, bench, corner):
+    """Every figure that signoff sim printed for one bench at one corner, as {name: text}."""
+    head = f"{bench} {corner}: "
+    lines = [line for line in text.splitlines() if line.startswith(head)]
+    if len(lines) != 1:
+        raise InputError(f"signoff sim printed {len(lines)} result lines of {bench} at {corner}, not one")
+    printed = {}
+    for part in lines[0][len(head):].split(", "):
+        name, equals, number = part.partition("=")
+        if not equals or not name.strip():
+            raise InputError(f"signoff sim: cannot read {part!r} in {lines[0]!r}")
+        if name.strip() in printed:
+            raise InputError(f"signoff sim printed {name.strip()} twice for {bench} at {corner}")
+        printed[name.strip()] = number.strip()
+    return printed
