@@ -16,6 +16,11 @@ bench                cell            prints
 ``detff_glitch4``    ``detff_c_x1``  the same with four pulses
 ``detff_edges``      ``detff_c_x1``  ``tcq_rr_ps``, ``tcq_rf_ps``, ``tcq_fr_ps``, ``tcq_ff_ps``, clock-to-Q by clock
                                      edge and Q edge, the independent run of ``esguard match``
+``detff_kit``        ``detff_c_x1``  clock-to-Q, least D-to-Q and energy beside ``sg13g2_dfrbp_1``, with
+                                     ``tcq_ratio``, ``dq_ratio``, ``energy_ratio`` and ``mismatches``
+``dicelat_kit``      ``dicelat_x1``  G to Q, D to Q and energy beside ``sg13g2_dlhq_1``, with ``tcq_ratio``,
+                                     ``dq_ratio`` and ``mismatches``
+``detff_chain``      ``detff_c_x1``  ``mismatches`` of a shift chain of two cells with the second clock 120 ps late
 ===================  ==============  ===============================================================================
 
 The walks of the truth benches are described with their cells on the Cells page. No row of the specification
@@ -122,3 +127,86 @@ internal power. Three edges move Q (rising twice), and their energy is Q's inter
 C V\ :sup:`2` of the 4 fF load for each rise. D moves four times while Q holds, and its energy is D's internal
 power. At a slew of 60 ps and a load of 4 fF this gives 103.6 fJ for each period, against 98.25 fJ from the
 bench, so the two agree within 6%.
+
+Comparison benches
+------------------
+
+The library is measured beside the kit's own cells in the same ngspice run, so that each ratio of the
+specification holds at its corner on the extracted netlists of both. ``signoff`` supplies the kit's cells to a
+bench that instantiates them by name. Each cell has its own supply and its own ideal ramp sources of 0.0966 ns
+from 20 to 80% on its clock and data pins, and 23.4 fF on Q, which is the operating point of ``detff_edges`` and
+the Liberty's second slew and load. The energy of a cell is what its supply and its own clock and data sources
+deliver, so a cell with a heavier input pin pays for it only through its own internal power (an ideal source
+takes back on the falling edge what it gave the pin on the rising one).
+
+``detff_kit`` feeds ``detff_c_x1`` and ``sg13g2_dfrbp_1`` (RESET_B high) the same 32-bit pattern of 16 changes,
+one bit every 4 ns. The kit flip-flop is clocked at 4 ns and the DETFF at 8 ns, so both run at the same data
+rate, and each DETFF edge case occurs four times. Clock-to-Q is the mean over the pattern's edges of each case.
+The energy per bit is taken over 32 bits after four settling bits, once with the clean pattern, once with two
+0.5 ns pulses on D inside every bit and once with D held (the clock energy). The least D-to-Q is found by moving D
+towards the capturing edge in trials of 40 ps and then of 5 ps near the first wrong capture, within one ngspice
+process (36 to 42 trials a corner). ``mismatches`` counts the bits that either cell gives wrongly in the clean and
+the pulsed runs.
+
+``dicelat_kit`` runs ``dicelat_x1`` beside ``sg13g2_dlhq_1``. A walk of 16 ns gives G to Q (D set before G
+opens) and D to Q (G held open), rising and falling. A 16-bit pattern of 8 changes, one enable pulse every 4 ns,
+then gives the energy per bit, clean, with D held and with two pulses on D while G is low, and ``mismatches``
+counts every bit of six latches (a clean, a steady and a pulsed pair) that is wrong while G is low.
+
+``detff_chain`` shifts a 24-bit pattern through two ``detff_c_x1`` whose clocks come from two ideal sources
+120 ps apart, with D moving at both edges, and counts the bits that the second cell takes wrongly. It also prints
+``skew_ps`` as built and ``hold_margin_ps``, the least time from the second cell's clock edge to the first cell's
+Q change.
+
+The figures below were printed by ``signoff sim signoff/esguard.toml detff_kit dicelat_kit detff_chain --corner
+tt,ss`` at the revision that the Comparison page names. Delays are in ps and energies in fJ per bit.
+
+=================================  ==========================  ============================
+figure                             tt                          ss
+=================================  ==========================  ============================
+DETFF clock-to-Q rr, rf, fr, ff    544.8, 555.2, 527.7, 599.5  862.0, 873.9, 829.2, 944.8
+kit flip-flop clock-to-Q r, f      258.0, 246.3                388.4, 380.5
+``detff_kit.tcq_ratio``            2.323                       2.433
+DETFF least D-to-Q rr, rf, fr, ff  629.9, 610.0, 547.6, 708.7  1002.3, 989.3, 875.1, 1115.7
+kit flip-flop least D-to-Q r, f    438.6, 415.1                697.2, 657.6
+``detff_kit.dq_ratio``             1.616                       1.600
+energy, DETFF and kit              64.57, 47.49                52.17, 38.49
+``detff_kit.energy_ratio``         1.360                       1.355
+clock energy, DETFF and kit        18.93, 22.83                15.28, 18.54
+energy with pulses, DETFF and kit  92.96, 82.10                75.42, 66.48
+``detff_kit.mismatches``           0                           0
+DICE latch G to Q r, f             223.2, 236.9                334.0, 359.5
+kit latch G to Q r, f              257.7, 262.0                391.4, 402.7
+``dicelat_kit.tcq_ratio``          0.904                       0.893
+DICE latch D to Q r, f             293.6, 312.4                453.5, 482.4
+kit latch D to Q r, f              271.6, 239.6                413.0, 368.1
+``dicelat_kit.dq_ratio``           1.150                       1.168
+energy, DICE and kit latch         55.08, 37.88                44.09, 30.85
+clock energy, DICE and kit latch   15.40, 19.84                12.65, 16.19
+energy with pulses, DICE and kit   146.72, 52.65               120.06, 42.94
+``dicelat_kit.mismatches``         0                           0
+``detff_chain.mismatches``         0                           0
+``detff_chain.hold_margin_ps``     376.3                       659.6
+=================================  ==========================  ============================
+
+The DETFF as first drawn misses ``detff_tcq`` (at most 1.25) and ``detff_dq`` (at most 1.5), which stand on the
+pending list until its redraw, and meets ``detff_energy`` and ``detff_kit_pattern``. The DICE latch meets
+``dicelat_tcq``, ``dicelat_dq`` and ``dicelat_kit_pattern``, and misses the stretch row ``dicelat_dq_goal``. Each
+pulse on D switches the DICE latch's input inverters, so its energy with pulses is 2.7 times its clean energy,
+against 1.4 times for the kit latch. Moving the second clock of ``detff_chain`` further in a copy of the bench, the
+chain still held 150 ps of skew at tt and failed at 165 ps, and held 250 ps at ss and failed at 350 ps. The
+tolerance at tt is therefore 30 to 45 ps above the row's 120 ps, which matters for the fast corner that finding
+R19 of the design review names.
+
+Two figures are compared with a second calculation in ``tests/test_study_figures.py``, on a run of ``detff_kit``
+at tt. The clock-to-Q of ``detff_c_x1`` must lie within 5% of the project's Liberty at the same point and that of
+``sg13g2_dfrbp_1`` within 15% of the kit's Liberty, which comes from the kit's own characterisation (10% apart on
+the rising Q here). Because the DETFF's rr and rf lie only 2% apart, the test also requires the order of any two
+cases of one cell that the Liberty puts more than 10 ps apart, so a swapped edge fails. The energy per bit of
+``sg13g2_dfrbp_1`` is summed from the kit's Liberty over the bench's pattern: the internal energy of each clock
+edge in its state, of Q and Q_N where they switch (Q at 23.4 fF, Q_N unloaded) and of D where it changes, and the
+leakage. The kit's output internal energy grows by half of V\ :sup:`2` per pF on each edge, so it already holds the
+load's energy. The sum is 60.1 fJ per bit against 47.5 fJ from the bench, within the test's 25%. Q_N's share of
+the sum is 15.0 fJ. Leaving it out gives 45.1 fJ, within 5% of the bench, which suggests that the kit's Liberty
+books the energy of a clock event on both outputs. A factor of two in either figure fails the test.
+

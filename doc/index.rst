@@ -12,6 +12,7 @@ cells are drawn on one row template with guard rings of their own.
    characterisation
    benches
    decks
+   comparison
    block
    design_review
    budget

@@ -3,6 +3,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import klayout.db as db
@@ -212,9 +213,12 @@ def render(figures, source, revision):
         "``detff_c_x1`` and ``dicelat_x1`` and the kit's for its cells, which differ by 6 to 11% on the kit "
         "flip-flop's clock-to-Q, so the setup and hold columns compare less exactly than the bench columns. The "
         "outline is the cell's size in its LEF, and the bounding box holds every drawn shape, which is what "
-        "``signoff`` judges the area rows on.",
+        "``signoff`` judges the area rows on. The transistor count is that of each cell's schematic, ours in "
+        "``cells/NAME/NAME.cdl`` and the kit's in its standard-cell CDL.",
         "",
     ]
+    lines = [textwrap.fill(line, 116) if line and not line.startswith(("..", "=", "-")) else line
+             for line in lines]
     for corner in CORNERS:
         checks = constraints(corner, CELLS)
         title = {"tt": "Typical corner (tt, 1.2 V, 25 C)", "ss": "Slow corner (ss, 1.08 V, 125 C)"}[corner]

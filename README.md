@@ -19,6 +19,9 @@ block `rowtest` with OpenROAD (`make block`) and runs the sign-off. `make test` 
 tests with pytest, and they must pass. In CI, `.ci/run` runs `make all` and `make test` and prints
 `signoff/pending`.
 
+`make study` is not part of `make all`. It runs the comparison benches `detff_kit` and `dicelat_kit` through
+`signoff sim` at tt and ss and writes the Comparison page of the reference manual with `study/compare.py`.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`/usr/local/bin/signoff`). `make all` runs it as
@@ -62,6 +65,7 @@ decks page of the reference manual.
 | `spec/` | the limits of the QA decks (`rings.yaml`, `pairs.yaml`, `match.yaml`) |
 | `decks/` | the project's KLayout rule deck `hardened.drc` |
 | `benches/` | the ngspice benches that `signoff` runs on the extracted cells at every corner |
+| `study/` | `compare.py`, which writes the comparison with the kit's cells from the study's benches |
 | `flow/` | the block `rowtest`: its netlist, the OpenROAD script, and the KLayout scripts that stream it and render its picture |
 | `signoff/` | `esguard.toml`, the locked `esguard.limits.toml`, and the pending list `pending` |
 | `lef/` | the committed LEF views `esguard.lef` and `esg_site.lef` |
