@@ -49,36 +49,38 @@ Figures
 -------
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
-pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the five cells of the second release
-and set the limits above. The library held eleven cells, all characterised at tt and ss (154 ngspice decks). The
-five QA decks ran on the library, and the benches ``cel2_truth``, ``detff_truth``, ``dicelat_truth``,
-``detff_glitch2`` and ``detff_glitch4`` ran at tt and ss. The ten faults were planted, and the block ``rowtest``
-(922 instances) was placed, routed, streamed and judged by ``routed``. The stages took 2059 s together.
+pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the study's benches ``detff_kit``,
+``dicelat_kit`` and ``detff_chain``. A CI run of a clean clone used the other six cores during the first
+30 minutes, and ngspice runs of another job used four of them throughout. The library held eleven cells, all
+characterised at tt and ss. The five QA decks ran on the library, and the benches ``cel2_truth``,
+``detff_truth``, ``dicelat_truth``, ``detff_glitch2``, ``detff_glitch4``, ``detff_kit``, ``dicelat_kit`` and
+``detff_chain`` ran at tt and ss. The ten faults were planted, and the block ``rowtest`` was placed, routed,
+streamed and judged by ``routed``. The stages took 1228 s together.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      44         120
-build all cells                             7          60
-QA decks                                    74         180
-extract and characterise                    953        1200
-route and stream                            21         120
-``signoff run``, with faults                497        600
-pytest                                      463        720
+set-up                                      23         120
+build all cells                             3          60
+QA decks                                    37         180
+extract and characterise                    495        1200
+route and stream                            13         120
+``signoff run``, with faults                319        600
+pytest                                      338        720
 ==========================================  =========  ==========
 
 All stages were within their limits, and ``make budget`` exited with 0. The sign-off ended in ``SIGNOFF OPEN``,
-with spec open only for ``detff_area``, and its faults check took 222 s for the ten faults. The 497 pytest cases
-passed. The sign-off stage is the closest to its limit, at 83% of it, and the characterisation is at 79%. The six
-cells of the first release had taken 663 s of characterisation in the run on the tree that added the glitch
-benches. In a pytest run pinned to two cores on the same tree, the set-up of ``tests/test_drc.py``, which starts
-its KLayout and ``signoff`` cases together, took 187 s of the 529 s.
+with spec open for the pending rows only. Its spec check took 196 s and its faults check 118 s, and the 573 pytest
+cases passed. The three study benches took 71 s of wall time at both corners on two cores
+(``taskset -c 0,1 signoff sim signoff/esguard.toml detff_kit dicelat_kit detff_chain --corner tt,ss -j 2``), of
+which ``detff_kit`` alone took 38 s, ``dicelat_kit`` 21 s and ``detff_chain`` 9 s. pytest runs ``detff_kit`` at
+tt once more in ``tests/test_study_figures.py``.
 
-The same stages do not always take the same time here. With the same ngspice decks, the characterisation took
+The same stages do not always take the same time here. The run before this one, on the tree that added the five
+cells of the second release, took 2059 s, with 953 s for the characterisation, 497 s for the sign-off and 463 s
+for pytest, on the same decks for the characterisation. With the same ngspice decks, the characterisation took
 634 s in the run before the glitch benches, 607 s in a run made when only the rings and hardened decks had been
-added, and 904 s in the run before any deck was added. That run's characterisation took 1790 s of ngspice time on the two cores: ``detff_c_x1``'s setup,
-hold and pulse-width tables 562 s and its delay tables 408 s, ``dicelat_x1``'s delay tables 287 s and its
-constraint tables 170 s, ``cel2_x1``'s delay tables 152 s, and the input-power and inverter tables the rest. An
-earlier run of that release took 1164 s, before the flip-flop's delay and hold routes started from the settled
-state and ``cel2_x1`` dropped its second route, and ``cel2_x1``'s unchanged delay decks took 332 s in one
-``make budget`` run and 424 s in another, 40 minutes later.
+added, and 904 s in the run before any deck was added. That run's characterisation took 1790 s of ngspice time on
+the two cores: ``detff_c_x1``'s setup, hold and pulse-width tables 562 s and its delay tables 408 s,
+``dicelat_x1``'s delay tables 287 s and its constraint tables 170 s, ``cel2_x1``'s delay tables 152 s, and the
+input-power and inverter tables the rest. The limits are therefore held against the slower runs, not this one.

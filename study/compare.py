@@ -140,6 +140,8 @@ def constraints(corner, cells):
     own, theirs = LIBERTY[corner]
     ours = read_liberty(own)
     kit_path = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / theirs
+    if not kit_path.is_file():
+        raise InputError(f"{kit_path}: the kit's Liberty not found")
     shipped = _kit_cells(kit_path, [cell.name for cell in cells if cell.kit])
     found = {}
     for cell in cells:
