@@ -21,6 +21,10 @@ bench                cell            prints
 ``dicelat_kit``      ``dicelat_x1``  G to Q, D to Q and energy beside ``sg13g2_dlhq_1``, with ``tcq_ratio``,
                                      ``dq_ratio`` and ``mismatches``
 ``detff_chain``      ``detff_c_x1``  ``mismatches`` of a shift chain of two cells with the second clock 120 ps late
+``detff_charge``     ``detff_c_x1``  ``qcrit_fc``, the least charge that flips Q from a storage node, and one figure
+                                     for each node (``esguard charge``)
+``dicelat_charge``   ``dicelat_x1``  the same for single nodes and for pairs of X1 to X4 (``qcrit_groups_fc``), with
+                                     no row yet
 ===================  ==============  ===============================================================================
 
 The walks of the truth benches are described with their cells on the Cells page. No row of the specification
@@ -209,4 +213,89 @@ leakage. The kit's output internal energy grows by half of V\ :sup:`2` per pF on
 load's energy. The sum is 60.1 fJ per bit against 47.5 fJ from the bench, within the test's 25%. Q_N's share of
 the sum is 15.0 fJ. Leaving it out gives 45.1 fJ, within 5% of the bench, which suggests that the kit's Liberty
 books the energy of a clock event on both outputs. A factor of two in either figure fails the test.
+
+Charge injection
+----------------
+
+``detff_charge`` and ``dicelat_charge`` are bench commands (``esguard charge CELL``), which ``signoff`` runs once
+for each corner on its own extraction. ``spec/charge.yaml`` names each cell's storage nodes and node groups, the
+walks that write its held states, the strike, the charge range and the timing, so that another storage cell
+needs only an entry there. For each node (or group) and each held state, the command writes the state from
+power-up with a proper clock edge, and then injects a double-exponential current (5 ps rise, 50 ps fall) from the
+node towards the rail that it is not at, 1 ns into the held state, with the same charge into every node of a
+group. Q is read 2 ns after the strike and again 50 ps before the held state's 5 ns end, and the charge flips the
+cell when Q is wrong at both reads. The search first tries 500 fC and stops there when Q holds. Otherwise it
+tries 0.5 fC and then bisects on a log scale with 8 halvings, which leaves a bracket of 2.7%. Each printed figure
+is the largest charge that Q was seen to survive, so it never lies above the critical charge. A case that holds at
+500 fC prints 500, and a case that flips even at 0.5 fC prints 0, which fails any row. The walk is run alone
+first for every state, and a walk that leaves Q at the wrong level, never moves Q before the final edge, or leaves
+a struck node between the rails exits with an error, as does a node that the netlist lacks or a figure that ngspice
+does not print. The nodes and states run in parallel, one ngspice thread each, on the cores that the process may
+use.
+
+``detff_c_x1`` is struck at its labelled nodes A, B, YA, YB, YQ and Q in its eight held states (CLK, Q and D each
+at either level), 200 transients a corner. ``dicelat_x1`` is struck at X1 to X4 alone and at every pair of them
+together, in its four held states (G low, Q and D each at either level), 188 transients a corner. The figures below
+were printed by ``signoff sim signoff/esguard.toml detff_charge dicelat_charge --corner tt,ss`` on the tree that
+added the bench, in fC. The state is that of the least figure at both corners.
+
+=======================  =====  =====  ==============================
+node                     tt     ss     state of the least
+=======================  =====  =====  ==============================
+``detff_c_x1`` A         39.57  31.89  CLK high, Q high, D low
+``detff_c_x1`` B         41.77  34.58  CLK low, Q high, D low
+``detff_c_x1`` YA        23.07  18.59  CLK low, Q low, D high
+``detff_c_x1`` YB        23.70  19.10  CLK high, Q low, D high
+``detff_c_x1`` YQ        21.86  17.61  CLK low, Q low, D high
+``detff_c_x1`` Q         34.58  27.12  CLK low, Q high, D low
+``dicelat_x1`` X1 to X4  500    500    holds at 500 fC in every state
+``dicelat_x1`` X1+X2     7.63   6.49   G low, Q low, D low
+``dicelat_x1`` X2+X3     7.84   6.67   G low, Q high, D low
+``dicelat_x1`` X3+X4     9.47   7.84   G low, Q low, D low
+``dicelat_x1`` X1+X4     9.73   8.05   G low, Q high, D low
+``dicelat_x1`` X1+X3     15.81  12.74  G low, Q high, D low
+``dicelat_x1`` X2+X4     17.61  14.19  G low, Q low, D low
+=======================  =====  =====  ==============================
+
+``qcrit_fc`` of ``detff_c_x1`` is 21.86 fC at tt and 17.61 fC at ss, at YQ, the output stage's inner node, with
+CLK low, Q low and D high. D then differs from Q, latch LB has taken D and latch LA has not, so a strike that
+turns the output stage's C-element over flips Q at once. It meets ``detff_qcrit`` (at least 16 fC) and misses its
+stretch row (40 fC). YA in the same state gives 23.07 and 18.59 fC, in line with the earlier probe's 23.3 and
+19.1 fC there, which did not strike YQ. The DICE latch holds a single strike of 500 fC at every node, as its
+design intends, and falls to 6.49 fC at ss when two neighbouring nodes (X1 and X2) take the charge together. The
+neighbour pairs are weaker than the pairs X1-X3 and X2-X4, whose nodes hold the same value, by about half.
+
+To show that the labelled nodes carry the least figure, every net of the extracted ``detff_c_x1`` on a MOS drain or
+source, but the supplies, CLK and D, was struck once in all eight states with ``esguard charge detff_c_x1 --sweep``
+on the netlists and headers of that ``signoff sim`` run, at tt and ss (558 and 549 transients). In this mode a net
+that lies between the rails at the strike is driven away from the nearer rail. The figures are in fC.
+
+=====================  ==============  ==============
+net                    tt              ss
+=====================  ==============  ==============
+yq and mq              21.86, 21.86    17.61, 17.61
+ya and ma              23.07, 23.07    18.59, 18.59
+yb and mb              23.70, 23.07    19.10, 19.10
+pq                     26.40           20.71
+pa and pb              27.87, 27.87    21.28, 21.86
+q                      34.58           27.12
+a and b                39.57, 41.77    31.89, 34.58
+ck and ckb             40.66, 41.77    32.76, 33.66
+wq1 and wq2            44.08, 44.08    51.83, 54.71
+wa2 and wb2            49.11, 50.45    86.55, 96.41
+wa1 and wb1            71.65, 73.61    60.94, 64.32
+za1 to zq2             500             500
+=====================  ==============  ==============
+
+No unlabelled net lies below the labelled least. Each stack node ma, mb and mq ties with its C-element's inner
+node, to which a conducting NMOS joins it in the least state.
+
+Two checks compare the bench with a second calculation, in ``tests/test_charge.py``. One pulse of 100 fC into
+1 pF moves the capacitor by 0.09998921 V, 0.011% from the charge over 1 pF. At YQ with CLK low, Q low and D high
+at ss, where the row's figure lies, an AC run at the held state's operating point gives YQ 12.55 fF with its
+devices, so half the supply (0.54 V) holds 6.78 fC, and the bench's 17.61 fC is 2.60 times that, within the
+test's factor of three. The keepers restore part of the charge while the 50 ps pulse lasts, which is why the
+critical charge lies above C V/2. The same calculation gives 2.96 at YQ at tt and 3.10 at YA at tt, and 4.2 to 6.8
+at A, B and Q, whose driving inverters restore more of the charge. The test holds the factor at YQ at ss alone.
+The extracted wiring capacitance of YQ alone is 3.96 fF, too small by about nine times to serve.
 

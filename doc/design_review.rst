@@ -274,9 +274,9 @@ redraw of the DETFF. It gave its findings no severity.
      - A binding row ``detff_qcrit`` on the least charge that flips Q from any single storage node in any held
        state, from the bench ``detff_charge`` that the redraw brings.
      - the row ``detff_qcrit`` (``detff_charge.qcrit_fc``, at least 16 fC) in
-       ``signoff run signoff/esguard.toml``, and the first drawing's figure on the study's comparison page
-     - ``detff_charge`` does not exist yet, so ``esguard:spec:detff_qcrit`` stands on the pending list. The
-       comparison page does not exist yet.
+       ``signoff run signoff/esguard.toml``, and the first drawing's figure on the :doc:`benches` page
+     - ``detff_charge`` exists, and ``signoff run`` judges ``detff_qcrit`` on it. The first drawing's figure
+       is on the Benches page, by node and state.
    * - R19
      - Skew tolerance scales with gate delay, and the kit flip-flop's clock-to-Q at ff is about 0.7 times that
        at tt. A redraw that just meets the skew of ``detff_chain`` at tt tolerates about 0.7 times that skew
@@ -286,7 +286,7 @@ redraw of the DETFF. It gave its findings no severity.
        adds the ff corner.
      - ``signoff sim`` of ``detff_chain`` on that configuration, in the redraw's closing note, and the row
        ``detff_chain`` once ff is a corner
-     - ``detff_chain`` does not exist yet (pending row ``esguard:spec:detff_chain``).
+     - ``detff_chain`` exists and meets its row at tt and ss. The ff corner and the redraw do not exist yet.
    * - R20
      - The plan's cure for the chain is a delay on D, which raises setup by the same amount, and no row bounds
        setup. A redraw whose clock-to-Q meets its row can then be slower than the kit from D to Q. The
@@ -296,7 +296,8 @@ redraw of the DETFF. It gave its findings no severity.
      - ``detff_kit`` measures the least D-to-Q of both cells, and the row ``detff_dq`` bounds their ratio. The
        comparison page labels setup and hold by characteriser.
      - the row ``detff_dq`` (``detff_kit.dq_ratio``, at most 1.5)
-     - ``detff_kit`` does not exist yet (pending row ``esguard:spec:detff_dq``).
+     - ``detff_kit`` exists. The first drawing misses ``detff_dq``, which stands on the pending list with its
+       figures, and the Comparison page labels setup and hold by characteriser.
    * - R21
      - ``keeper_removed``, ``clk_swap``, ``la_leg_long`` and ``pmos_held_on`` are patches cut against the
        present CDL and layout, so they no longer apply to a redrawn cell, and signoff's faults check counts a
@@ -326,11 +327,13 @@ The fifth review also fixed two smaller findings without a number. The bump rows
 ``glitch4_qbump`` were lowered to 5% of the slow corner's supply (54 mV), and ``signoff run`` judges them now on
 the benches ``detff_glitch2`` and ``detff_glitch4``. The bench ``detff_kit`` must drive each cell from its own
 ideal ramp sources rather than through kit buffers, so that its figures can be read against the Liberty, and its
-energy counts what those sources deliver. ``detff_kit`` does not exist yet.
+energy counts what those sources deliver, and ``detff_kit`` is written so.
 
 A random draw of 48 single-device mutants (seed 20261221) of ``detff_c_x1``, ``cel2_x1`` and ``dicelat_x1``,
 judged by the truth benches on the schematic and by ``static``, left five survivors, all in the DICE latch. Two of
 them delete the pull-up of the data driver DN or DP, which slows one data edge with no wrong bit, and the row
-``dicelat_dq`` on the D-to-Q measured by ``dicelat_kit`` is to catch them. ``dicelat_kit`` does not exist yet, so
-``esguard:spec:dicelat_dq`` stands on the pending list. The other three leave a transmission gate with one device,
+``dicelat_dq`` on the D-to-Q measured by ``dicelat_kit`` is to catch them. ``dicelat_kit`` exists and the row is
+judged. A probe on the schematic at tt gave ``dq_ratio`` 1.65 with the pull-up of DN deleted and 1.252 with that
+of DP deleted, just past the row's 1.25, and ``tcq_ratio`` 1.24 for the second, against 1. The probe is not part
+of CI. The other three leave a transmission gate with one device,
 which the node's keeper restores to a full level, and no present check is meant to catch them.

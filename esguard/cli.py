@@ -109,7 +109,8 @@ def main(argv=None):
     pairs.add_argument("--pending", help="pending list whose decks:pairs rows mark misses as open")
     pairs.add_argument("--template", default=argparse.SUPPRESS)
     pairs.set_defaults(run=cmd_pairs)
-    from esguard import drc, match, static
+    from esguard import charge, drc, match, static
+    charge.add_parser(commands)
     drc.add_parser(commands)
     static.add_parser(commands)
     match.add_parser(commands)

@@ -15,9 +15,9 @@ from esguard.characterize.corner import all_corners, kit_root, model_lines, read
 from esguard.characterize.ngspice import VALUE, run_deck
 from esguard.errors import InputError
 from esguard.pending import close, judge, read_rows
-from esguard.spec import Limit, check_value
+from esguard.spec import Limit, check_value, load_cells, quantity
 from esguard.tools import own_out, printed_figures, tool
-from esguard.yamlfile import read_yaml, validate
+from esguard.yamlfile import validate
 
 
 PERCENT = Limit("max", "%")
@@ -74,20 +74,7 @@ def _check(value, kind, where):
     if kind != "quantity":
         return check_value(value, kind, where)
     unit = QUANTITY_UNITS[where.rsplit(".", 1)[-1]]
-    data = validate(value, {"value": float, "unit": str}, where, _number_or)
-    if data["unit"] != unit:
-        raise InputError(f"{where}: unit must be {unit}, got {data['unit']!r}")
-    if data["value"] <= 0:
-        raise InputError(f"{where}.value: must be above 0, got {data['value']!r}")
-    return Quantity(data["value"], unit)
-
-
-def _number_or(value, kind, where):
-    if kind is float:
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise InputError(f"{where}: expected a number, got {value!r}")
-        return float(value)
-    return check_value(value, kind, where)
+    return Quantity(quantity(value, unit, where), unit)
 
 
 def _net_pairs(entries, where, allow_empty):
@@ -103,29 +90,22 @@ def _net_pairs(entries, where, allow_empty):
     return tuple(pairs)
 
 
+def _spec(name, entry, where):
+    cell = validate(entry, CELL, where, _check)
+    pins = validate(cell["pins"], {pin: str for pin in PINS}, f"{where}.pins", check_value)
+    like = _net_pairs(cell["legs"]["like_nets"], f"{where}.legs.like_nets", False)
+    inputs = _net_pairs(cell["legs"]["inputs"], f"{where}.legs.inputs", True)
+    named = [net for pair in like + inputs for net in pair]
+    repeated = sorted({net for net in named if named.count(net) > 1})
+    if repeated:
+        raise InputError(f"{where}.legs: net {repeated[0]} is named twice")
+    return Spec(name, pins, cell["bench"], cell["slew"], cell["load"], like, inputs, cell["edge_difference"],
+                cell["leg_mismatch"], cell["agreement"])
+
+
 def load_spec(path):
     """The match spec of every cell, validated as every spec is; a fault in it exits 2."""
-    data = read_yaml(path, "spec file")
-    try:
-        top = validate(data, {"kit": "kit", "cells": dict}, "", check_value)
-        if not top["cells"]:
-            raise InputError("cells: names no cell")
-        cells = {}
-        for name, entry in top["cells"].items():
-            where = f"cells.{name}"
-            cell = validate(entry, CELL, where, _check)
-            pins = validate(cell["pins"], {pin: str for pin in PINS}, f"{where}.pins", check_value)
-            like = _net_pairs(cell["legs"]["like_nets"], f"{where}.legs.like_nets", False)
-            inputs = _net_pairs(cell["legs"]["inputs"], f"{where}.legs.inputs", True)
-            named = [net for pair in like + inputs for net in pair]
-            repeated = sorted({net for net in named if named.count(net) > 1})
-            if repeated:
-                raise InputError(f"{where}.legs: net {repeated[0]} is named twice")
-            cells[name] = Spec(name, pins, cell["bench"], cell["slew"], cell["load"], like, inputs,
-                               cell["edge_difference"], cell["leg_mismatch"], cell["agreement"])
-        return cells
-    except InputError as err:
-        raise InputError(f"{path}: {err}") from None
+    return load_cells(path, _spec)
 
 
 def value(text, where):

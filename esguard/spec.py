@@ -74,6 +74,37 @@ def check_value(value, kind, where):
     return value
 
 
+def _number_or(value, kind, where):
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise InputError(f"{where}: expected a number, got {value!r}")
+        return float(value)
+    return check_value(value, kind, where)
+
+
+def quantity(value, unit, where):
+    """A {value, unit} entry in the given unit and above 0, as its number."""
+    data = validate(value, {"value": float, "unit": str}, where, _number_or)
+    if data["unit"] != unit:
+        raise InputError(f"{where}: unit must be {unit}, got {data['unit']!r}")
+    if data["value"] <= 0:
+        raise InputError(f"{where}.value: must be above 0, got {data['value']!r}")
+    return data["value"]
+
+
+def load_cells(path, build):
+    """Every cell of a spec file of the kit and its cells, each made by build(name, entry, where); a fault in the
+    file is an InputError that names it, so the command exits 2."""
+    data = read_yaml(path, "spec file")
+    try:
+        top = validate(data, {"kit": "kit", "cells": dict}, "", check_value)
+        if not top["cells"]:
+            raise InputError("cells: names no cell")
+        return {name: build(name, entry, f"cells.{name}") for name, entry in top["cells"].items()}
+    except InputError as err:
+        raise InputError(f"{path}: {err}") from None
+
+
 def load_deck_template(path):
     """The row template, whose layers the decks read, refused unless it is drawn for the kit they know."""
     template = load_template(path)
