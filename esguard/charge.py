@@ -16,7 +16,9 @@ from esguard.yamlfile import validate
 SPEC = Path("spec/charge.yaml")
 PINS = ("clock", "data", "output", "power", "ground")
 LEVELS = ("low", "high")
-SCALE = {"ps": 1e-12, "ns": 1e-9, "fC": 1.0, "%": 1e-2}
+SCALE = {"ps": 1e-12, "ns": 1e-9, "fC": 1.0, "%": 1 / 100}
+# the pulse ends where its decay has fallen to this share of its peak
+TAIL = 1e-6
 PARAMETER = re.compile(r"^\.param\s+vdd\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", re.I | re.M)
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
@@ -257,7 +259,7 @@ def pulse_points(charge, start, rise, fall):
     """The double exponential exp(-t/fall) - exp(-t/rise) as PWL corners from start, scaled so that its
     trapezoids hold exactly charge (C). ngspice's EXP source sets no breakpoint inside the pulse, and its
     step control then strides over the rise, so the corners here bound the step."""
-    spans = ((4 * rise, rise / 5), (2 * fall, fall / 20), (6 * fall, fall / 5), (14 * fall, fall / 2))
+    spans = ((4 * rise, rise / 5), (2 * fall, fall / 20), (6 * fall, fall / 5), (-math.log(TAIL) * fall, fall / 2))
     times, now = [0.0], 0.0
     for stop, step in spans:
         while now < stop - 1e-3 * step:
