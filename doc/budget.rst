@@ -49,38 +49,42 @@ Figures
 -------
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
-pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the study's benches ``detff_kit``,
-``dicelat_kit`` and ``detff_chain``. A CI run of a clean clone used the other six cores during the first
-30 minutes, and ngspice runs of another job used four of them throughout. The library held eleven cells, all
-characterised at tt and ss. The five QA decks ran on the library, and the benches ``cel2_truth``,
-``detff_truth``, ``dicelat_truth``, ``detff_glitch2``, ``detff_glitch4``, ``detff_kit``, ``dicelat_kit`` and
-``detff_chain`` ran at tt and ss. The ten faults were planted, and the block ``rowtest`` was placed, routed,
-streamed and judged by ``routed``. The stages took 1228 s together.
+pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the charge-injection bench
+``detff_charge`` (commit 9796cb2). A CI run of a clean clone used the other six cores at the same time. The
+library held eleven cells, all characterised at tt and ss. The five QA decks ran on the library, and the benches
+``cel2_truth``, ``detff_truth``, ``dicelat_truth``, ``detff_glitch2``, ``detff_glitch4``, ``detff_kit``,
+``dicelat_kit``, ``detff_chain`` and ``detff_charge`` ran at tt and ss. The ten faults were planted, and the
+block ``rowtest`` was placed, routed, streamed and judged by ``routed``. The stages took 1291 s together.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      23         120
-build all cells                             3          60
-QA decks                                    37         180
-extract and characterise                    495        1200
-route and stream                            13         120
-``signoff run``, with faults                319        600
-pytest                                      338        720
+set-up                                      32         120
+build all cells                             5          60
+QA decks                                    45         180
+extract and characterise                    444        1200
+route and stream                            9          120
+``signoff run``, with faults                420        600
+pytest                                      336        720
 ==========================================  =========  ==========
 
 All stages were within their limits, and ``make budget`` exited with 0. The sign-off ended in ``SIGNOFF OPEN``,
-with spec open for the pending rows only. Its spec check took 196 s and its faults check 118 s, and the 573 pytest
-cases passed. The three study benches took 71 s of wall time at both corners on two cores
+with spec open for the pending rows only. Its spec check took 289 s and its faults check 128 s, and the 609 pytest
+cases passed. The sign-off stage is the closest to its limit, at 70% of it. The previous ``make budget`` run, on
+the tree that added the study's benches (commit 0af9f32), took 319 s for the sign-off with 196 s for its spec
+check, so ``detff_charge`` added about 100 s to the stage on two cores. Pinned to two cores (4 and 5, while
+another job ran on cores 0 and 1), ``signoff sim signoff/esguard.toml detff_charge --corner tt,ss`` took 2 min
+14 s with its extraction, 200 transients a corner. The three study benches took 71 s of wall time at both corners on two cores
 (``taskset -c 0,1 signoff sim signoff/esguard.toml detff_kit dicelat_kit detff_chain --corner tt,ss -j 2``), of
 which ``detff_kit`` alone took 38 s, ``dicelat_kit`` 21 s and ``detff_chain`` 9 s. pytest runs ``detff_kit`` at
-tt once more in ``tests/test_study_figures.py``.
+tt once more in ``tests/test_study_figures.py`` and ``esguard charge`` on one node and state at ss in
+``tests/test_charge.py``.
 
-The same stages do not always take the same time here. The run before this one, on the tree that added the five
-cells of the second release, took 2059 s, with 953 s for the characterisation, 497 s for the sign-off and 463 s
-for pytest, on the same decks for the characterisation. With the same ngspice decks, the characterisation took
+The same stages do not always take the same time here. The run before the study's benches, on the tree that added
+the five cells of the second release, took 2059 s, with 953 s for the characterisation, 497 s for the sign-off and
+463 s for pytest, on the same decks for the characterisation. With the same ngspice decks, the characterisation took
 634 s in the run before the glitch benches, 607 s in a run made when only the rings and hardened decks had been
 added, and 904 s in the run before any deck was added. That run's characterisation took 1790 s of ngspice time on
 the two cores: ``detff_c_x1``'s setup, hold and pulse-width tables 562 s and its delay tables 408 s,
 ``dicelat_x1``'s delay tables 287 s and its constraint tables 170 s, ``cel2_x1``'s delay tables 152 s, and the
-input-power and inverter tables the rest. The limits are therefore held against the slower runs, not this one.
+input-power and inverter tables the rest. The limits were set against the slower runs and are left as they are.
