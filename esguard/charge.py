@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from esguard.cdl import read_cdl
-from esguard.characterize.ngspice import run_deck
+from esguard.characterize.ngspice import measures, run_deck
 from esguard.errors import InputError
 from esguard.spec import check_value, load_cells, quantity
 from esguard.yamlfile import validate
@@ -20,7 +20,6 @@ SCALE = {"ps": 1e-12, "ns": 1e-9, "fC": 1.0, "%": 1 / 100}
 # the pulse ends where its decay has fallen to this share of its peak
 TAIL = 1e-6
 PARAMETER = re.compile(r"^\.param\s+vdd\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", re.I | re.M)
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
 @dataclass(frozen=True)
@@ -324,26 +323,6 @@ def deck_text(cell, state, netlist, header, vdd, strikes, charge, measures):
     return "\n".join(lines) + "\n"
 
 
-def figures(text, names, where):
-    """The measures from an ngspice log, each printed once as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        name, equals, rest = line.partition("=")
-        name = name.strip()
-        if not equals or name not in names:
-            continue
-        value = rest.split()[0] if rest.split() else ""
-        if not NUMBER.match(value) or not math.isfinite(float(value)):
-            raise InputError(f"ngspice printed {name} = {value!r} in {where}, not a number")
-        if name in found:
-            raise InputError(f"ngspice printed {name} twice in {where}")
-        found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise InputError(f"ngspice printed no {missing[0]} in {where}")
-    return found
-
-
 # runs
 
 class Bench:
@@ -357,12 +336,12 @@ class Bench:
         self.output = netlist.reference(cell.pins["output"])
         self.stopped = threading.Event()
 
-    def run(self, folder, state, strikes, charge, measures):
+    def run(self, folder, state, strikes, charge, wanted):
         if self.stopped.is_set():
             raise InputError("stopped after another run failed")
-        deck = deck_text(self.cell, state, self.netlist, self.header, self.vdd, strikes, charge, measures)
+        deck = deck_text(self.cell, state, self.netlist, self.header, self.vdd, strikes, charge, wanted)
         text = run_deck(folder, deck)
-        return figures(text, [name for name, _, _ in measures], folder / "deck.log")
+        return measures(text, [name for name, _, _ in wanted], folder / "deck.log")
 
     def side(self, volts):
         """1 at the high rail, 0 at the low one, None between them."""

@@ -12,7 +12,7 @@ from tabulate import tabulate
 
 from esguard.cdl import read_cdl
 from esguard.characterize.corner import all_corners, kit_root, model_lines, read_corners
-from esguard.characterize.ngspice import VALUE, run_deck
+from esguard.characterize.ngspice import measures, run_deck
 from esguard.errors import InputError
 from esguard.pending import close, judge, read_rows
 from esguard.spec import Limit, check_value, load_cells, quantity
@@ -314,17 +314,8 @@ def deck_text(spec, corner, netlist_path, ports):
 
 def deck_figures(log):
     """The four clock-to-Q figures in ps from the deck's log; each must be printed once."""
-    found = {}
-    for line in log.splitlines():
-        printed = VALUE.match(line.strip())
-        if printed and printed[1].startswith("tcq_") and printed[1][4:] in FIGURES:
-            if printed[1][4:] in found:
-                raise InputError(f"ngspice printed {printed[1]} twice")
-            found[printed[1][4:]] = 1e12 * float(printed[2])
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise InputError(f"ngspice printed no tcq_{missing[0]}")
-    return found
+    found = measures(log, [f"tcq_{name}" for name in FIGURES], "the edge deck's log")
+    return {name: 1e12 * found[f"tcq_{name}"] for name in FIGURES}
 
 
 def bench_figures(text, bench, corner):

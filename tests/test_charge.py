@@ -5,10 +5,10 @@ import pytest
 import yaml
 
 from conftest import ROOT, esguard, extract, failure
-from esguard.charge import (Bench, Netlist, Outcome, State, figures, least, load_spec, pulse_points, pwl, report,
+from esguard.charge import (Bench, Netlist, Outcome, State, least, load_spec, pulse_points, pwl, report,
                             search)
 from esguard.characterize.corner import model_lines, read_corners
-from esguard.characterize.ngspice import run_deck
+from esguard.characterize.ngspice import measures, run_deck
 from esguard.errors import InputError
 
 
@@ -160,13 +160,13 @@ def test_search_bounds_and_count(threshold, expected):
 
 def test_garbled_figure_refused():
     with pytest.raises(InputError, match="not a number"):
-        figures("q_first = 1.2.3\nq_second = 1.2\n", ["q_first", "q_second"], "deck.log")
+        measures("q_first = 1.2.3\nq_second = 1.2\n", ["q_first", "q_second"], "deck.log")
     with pytest.raises(InputError, match="not a number"):
-        figures("q_first = nan\nq_second = 1.2\n", ["q_first", "q_second"], "deck.log")
+        measures("q_first = nan\nq_second = 1.2\n", ["q_first", "q_second"], "deck.log")
     with pytest.raises(InputError, match="twice"):
-        figures("q_first = 1\nq_first = 1\nq_second = 1.2\n", ["q_first", "q_second"], "deck.log")
+        measures("q_first = 1\nq_first = 1\nq_second = 1.2\n", ["q_first", "q_second"], "deck.log")
     with pytest.raises(InputError, match="no q_second"):
-        figures("q_first = 1\n", ["q_first", "q_second"], "deck.log")
+        measures("q_first = 1\n", ["q_first", "q_second"], "deck.log")
 
 
 def test_garbled_figure_from_ngspice_exits_2(tmp_path, header):
@@ -237,7 +237,7 @@ def test_pulse_moves_one_picofarad_by_its_charge(tmp_path):
     deck = "\n".join(["pulse into 1 pF", f"Istrike 0 c {pwl(points)}", "Cload c 0 1p", "Rleak c 0 1e15",
                       ".control", "tran 10p 3n 0 100p", "meas tran moved find v(c) at=2.9n",
                       "meas tran peak_time when v(c)=0.05 rise=1", "quit", ".endc", ".end"]) + "\n"
-    found = figures(run_deck(tmp_path / "run", deck), ["moved", "peak_time"], "pulse")
+    found = measures(run_deck(tmp_path / "run", deck), ["moved", "peak_time"], "pulse")
     assert found["moved"] == pytest.approx(amount / 1e-12, rel=1e-3)
     assert start < found["peak_time"] < start + 100e-12
 
@@ -279,7 +279,7 @@ def capacitance(cell, state, netlist, header, node, folder):
              f"let farads = imag(admittance) / (2 * pi * {frequency:g})",
              "print farads", "op", f"print {' '.join(shown)}", "quit", ".endc", ".end"]
     text = run_deck(folder / "ac", "\n".join(lines) + "\n")
-    found = figures(text, ["farads", *shown], folder / "ac" / "deck.log")
+    found = measures(text, ["farads", *shown], folder / "ac" / "deck.log")
     assert (found["v(q)"] > 0.5 * bench.vdd) == state.q, "the operating point is not the held state"
     assert abs(found[f"v({reference})"] - levels.get(node.lower(), state.q * bench.vdd)) < 0.1 * bench.vdd
     return found["farads"], bench.vdd

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 from esguard.characterize.corner import kit_root
-from esguard.characterize.datasheet import _kit_cells, _sequential, table_at
+from esguard.characterize.datasheet import _axis, _between, _kit_cells, _sequential, table_at
 from esguard.characterize.verilog import read_liberty
 from esguard.tools import printed_figures
 
@@ -46,14 +46,9 @@ def pin(cell, name):
 
 def one_axis(group, slew):
     """A table over the input slew alone, linear between its points."""
-    axis = [float(word) for word in str(group["index_1"][0] if isinstance(group["index_1"], list)
-                                        else group["index_1"]).strip('"').split(",")]
+    low, share = _between(_axis(group, "index_1"), slew)
     values = [float(word) for word in str(group["values"][0].value).split(",")]
-    for low in range(len(axis) - 1):
-        if axis[low] <= slew <= axis[low + 1]:
-            share = (slew - axis[low]) / (axis[low + 1] - axis[low])
-            return values[low] + share * (values[low + 1] - values[low])
-    raise AssertionError(f"{slew} lies outside {axis}")
+    return values[low] + share * (values[low + 1] - values[low])
 
 
 def clock_energy(cell, edge, levels):

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -11,6 +12,7 @@ from esguard.errors import InputError
 POINT = re.compile(r"^esguard point (\d+) (\S+) (\S+)\s*$")
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)|meas\S*\s+\w+\s+(\w+)\s.*failed!)", re.I)
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|could not find a valid modelname"
                    r"|unable to find definition|no such vector|unknown subckt|is not a valid .* line", re.I)
 
@@ -47,6 +49,26 @@ def checked(folder, returncode=0):
         name = failed[0][1] or failed[0][2]
         raise InputError(f"measure {name} never triggered in {folder / 'deck.sp'} (see {folder / 'deck.log'})")
     return text
+
+
+def measures(text, names, where):
+    """The named measures of an ngspice log, each printed once as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, rest = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        value = rest.split()[0] if rest.split() else ""
+        if not NUMBER.match(value) or not math.isfinite(float(value)):
+            raise InputError(f"ngspice printed {name} = {value!r} in {where}, not a number")
+        if name in found:
+            raise InputError(f"ngspice printed {name} twice in {where}")
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"ngspice printed no {missing[0]} in {where}")
+    return found
 
 
 def reused(folder, deck):
