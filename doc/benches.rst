@@ -261,8 +261,10 @@ node                     tt     ss     state of the least
 CLK low, Q low and D high. D then differs from Q, latch LB has taken D and latch LA has not, so a strike that
 turns the output stage's C-element over flips Q at once. It meets ``detff_qcrit`` (at least 16 fC) and misses its
 stretch row (40 fC). YA in the same state gives 23.07 and 18.59 fC, in line with the earlier probe's 23.3 and
-19.1 fC there, which did not strike YQ. The DICE latch holds a single strike of 500 fC at every node, as its
-design intends, and falls to 6.49 fC at ss when two neighbouring nodes (X1 and X2) take the charge together. The
+19.1 fC there, which did not strike YQ. The DICE latch holds a single strike of 500 fC at each of its storage
+nodes X1 to X4, as its design intends. A strike that pulls the enable complement GB low while G is low fails: it
+opens all four transmission gates and writes D into the latch, at a charge far below 500 fC. The latch falls to
+6.49 fC at ss when two neighbouring nodes (X1 and X2) take the charge together. The
 neighbour pairs are weaker than the pairs X1-X3 and X2-X4, whose nodes hold the same value, by about half.
 
 To show that the labelled nodes carry the least figure, every net of the extracted ``detff_c_x1`` on a MOS drain or
