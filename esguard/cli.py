@@ -109,8 +109,9 @@ def main(argv=None):
     pairs.add_argument("--pending", help="pending list whose decks:pairs rows mark misses as open")
     pairs.add_argument("--template", default=argparse.SUPPRESS)
     pairs.set_defaults(run=cmd_pairs)
-    from esguard import charge, drc, match, static
+    from esguard import charge, drc, holdload, match, static
     charge.add_parser(commands)
+    holdload.add_parser(commands)
     drc.add_parser(commands)
     static.add_parser(commands)
     match.add_parser(commands)
