@@ -9,8 +9,8 @@ Vss VSS 0 0
 Cload Q2 0 23.4f
 
 * clocks
-* The half period of 4 ns holds the Liberty's clock-to-Q at ss for 0.0966 ns and 23.4 fF (0.95 ns) plus
-* the worst setup in either Liberty file (1.29 ns) with 1.76 ns to spare. Edge j of CLK1 starts at
+* The half period of 4 ns holds the Liberty's clock-to-Q at ss for 0.0966 ns and 23.4 fF (0.97 ns) plus
+* the worst setup in either Liberty file (1.30 ns) with 1.73 ns to spare. Edge j of CLK1 starts at
 * 2 ns + 4 ns * j, rising for even j, and the same edge of CLK2 starts 120 ps later.
 Vclk1 CLK1 0 pulse(0 {vdd} 2n 0.161n 0.161n 3.839n 8n)
 Vclk2 CLK2 0 pulse(0 {vdd} 2.12n 0.161n 0.161n 3.839n 8n)
@@ -18,7 +18,7 @@ Vclk2 CLK2 0 pulse(0 {vdd} 2.12n 0.161n 0.161n 3.839n 8n)
 * data
 * Edges 0 and 1 take D low and fill both stages, and edges 2 to 25 take the 24 bits
 * 110010111000100110101101. Each bit is set 2.5 ns after the edge before it, past the worst hold
-* (2.09 ns), and so 1.5 ns before its own edge, past the worst setup.
+* (2.10 ns), and so 1.5 ns before its own edge, past the worst setup.
 Vd D 0 pwl(0 0
 + 8.5n 0 8.661n {vdd} 16.5n {vdd} 16.661n 0 24.5n 0 24.661n {vdd} 28.5n {vdd} 28.661n 0
 + 32.5n 0 32.661n {vdd} 44.5n {vdd} 44.661n 0 56.5n 0 56.661n {vdd} 60.5n {vdd} 60.661n 0

@@ -38,13 +38,13 @@ Vclk clk_drive 0 pwl(0n {vdd} 2n {vdd} 2.08n 0 6n 0 6.08n {vdd}
 *   6      70 ns  high  1  negative  no
 *   7      80 ns  low   1  negative  to 0
 * Pulses are 0.5 ns wide at half the supply, 1 ns apart, with 80 ps ramps at the source. At the DUT's
-* D pin they are 0.49 to 0.51 ns wide, and the slew there (20 to 80%) is 66 ps rising and 49 ps falling
-* at tt and 101 ps and 80 ps at ss, so the width is more than twice the slew.
+* D pin they are 0.49 to 0.51 ns wide, and the slew there (20 to 80%) is 68 to 70 ps rising and 50 to 51 ps
+* falling at tt and 103 to 106 ps and 81 to 83 ps at ss, so the width is more than twice the slew.
 * The first pulse starts 3.2 ns after the edge, and D settles 7.28 ns into the phase, 2.72 ns before
-* the next edge. The greatest hold of D in the Liberty files is 2.09 ns (hold_falling,
-* esguard_slow_1p08V_125C.lib) and the greatest setup 1.29 ns (setup_rising, esguard_typ_1p20V_25C.lib),
-* taken over both files, both clock edges and every entry of the 3x3 tables, so the pulses keep 1.11 ns
-* clear of the hold time and D keeps 1.43 ns clear of the setup time at the source, less the few tens of
+* the next edge. The greatest hold of D in the Liberty files is 2.10 ns (hold_falling,
+* esguard_slow_1p08V_125C.lib) and the greatest setup 1.30 ns (setup_rising, esguard_typ_1p20V_25C.lib),
+* taken over both files, both clock edges and every entry of the 3x3 tables, so the pulses keep 1.10 ns
+* clear of the hold time and D keeps 1.42 ns clear of the setup time at the source, less the few tens of
 * picoseconds by which the two inverters differ.
 Vd d_drive 0 pwl(0n {vdd}
 + 13.2n {vdd} 13.28n 0 13.7n 0 13.78n {vdd} 14.2n {vdd} 14.28n 0 14.7n 0 14.78n {vdd}

@@ -65,7 +65,7 @@ the DEF that it wrote. A second run gave the same DEF.
 ==============  =========  ============
 cell            instances  area (um2)
 ==============  =========  ============
-``detff_c_x1``  11         1066.67
+``detff_c_x1``  11         1153.15
 ``dicelat_x1``  11         720.72
 ``cel2_x1``     10         393.12
 ``inv_x1``      9          94.35
@@ -75,22 +75,21 @@ cell            instances  area (um2)
 ``tiehi_x1``    1          13.10
 ``tielo_x1``    1          13.10
 ``tap_x1``      48         251.60
-``fill_x1``     828        2170.02
+``fill_x1``     795        2083.54
 ==============  =========  ============
 
 * **Taps.** The 48 taps are 26 at the row ends and 22 at the 20 um interval.
-* **Utilisation.** The 46 logic cells fill 49.2% of the core (2348.24 of 4769.86 um2), and 54.5% with the
-  taps. OpenROAD's ``report_design_area`` gave "Design area 2600 um^2 55% utilization" before the fill, and
+* **Utilisation.** The 46 logic cells fill 51.0% of the core (2434.72 of 4769.86 um2), and 56.3% with the
+  taps. OpenROAD's ``report_design_area`` gave "Design area 2686 um^2 56% utilization" before the fill, and
   the fill closes the rest.
-* **Gap fill.** The DEF holds ``FILLER_6_16`` in the one-site gap and ``FILLER_6_21`` and ``FILLER_6_22`` in
-  the two-site gap.
+* **Gap fill.** Every gap between cells holds ``fill_x1``. This placement leaves no gap of one or two sites.
 * **Routing.** ``detailed_route`` left 0 violations.
 * **Sign-off.** In ``signoff run signoff/esguard.toml``, ``routed`` passes:
 
   * every cell is used as now drawn;
   * KLayout's DRC of the streamed block found no violation;
-  * the LVS of the block against its netlist over the cells' schematics matched 970 devices;
-  * the check reports 922 instances.
+  * the LVS of the block against its netlist over the cells' schematics matched 992 devices;
+  * the check reports 889 instances.
 
 .. image:: block.png
    :width: 600

@@ -40,11 +40,11 @@ second adds five: a second inverter drive, two buffers and the tie cells.
      - improved static C-element, Q follows A and B when they agree and holds otherwise
      - 14, MN1 to MN7 and MP1 to MP7
    * - ``detff_c_x1``
-     - 37
-     - 17.76 x 5.46
-     - 96.97
+     - 40
+     - 19.20 x 5.46
+     - 104.83
      - C-element double-edge flip-flop, Q takes D at both edges of CLK
-     - 46, MN1, MN2, MP1, MP2 and MNA1 to MPB7
+     - 48, MN1, MN2, MP1, MP2 and MNA1 to MPB7
    * - ``dicelat_x1``
      - 25
      - 12.00 x 5.46
@@ -278,7 +278,10 @@ is the behaviour of the glitch waveform of Section 3.3.
 
 Each of the three stages is the static C-element of ``cel2_x1``: the inner node (YA, YB, YQ) is the majority
 complement of the two inputs and the stage output, in three series pairs per half, and an inverter drives the
-stage output from it. The flip-flop has 46 transistors, against the 32 of the paper's Table 2. The text copy of
+stage output from it. In the output stage that inverter (MNQ7, MPQ7) drives the inner node QF, which gates the
+series pairs, and a second inverter (MNQ8, MPQ8) drives Q from YQ. The stage therefore holds its new state as
+soon as QF has switched, so its hold time does not depend on the load on Q. The flip-flop has 48 transistors,
+against the 32 of the paper's Table 2. The text copy of
 the paper lacks the transistor diagram of Figure 10, so the split of the paper's 32 among its stages is not
 known. The three stages keep the 14-transistor form of ``cel2_x1`` so that one derivation and one layout
 pattern serve every C-element of the library. A merged form with a parallel pair per half (12 transistors a
@@ -292,21 +295,21 @@ INV1                   CKB = NOT CLK              MN1, MP1
 INV2                   CK = NOT CKB               MN2, MP2
 LA                     A = C(D, CK)               MNA1 to MPA7        YA              ma, za1, za2, pa,
                                                                                       wa1, wa2
-output stage           Q = C(A, B)                MNQ1 to MPQ7        YQ              mq, zq1, zq2, pq,
+output stage           QF = C(A, B), Q = QF       MNQ1 to MPQ8        YQ              mq, zq1, zq2, pq,
                                                                                       wq1, wq2
 LB                     B = C(D, CKB)              MNB1 to MPB7        YB              mb, zb1, zb2, pb,
                                                                                       wb1, wb2
 =====================  =========================  ==================  ==============  =================
 
-Every device has W_n = 0.74 um or W_p = 1.12 um at L = 0.13 um, as in ``cel2_x1``. The output inverter MNQ7 and
-MPQ7 has the devices of the kit's ``sg13g2_inv_1``, so Q drives like an x1 cell.
+Every device has W_n = 0.74 um or W_p = 1.12 um at L = 0.13 um, as in ``cel2_x1``. The output inverter MNQ8 and
+MPQ8 has the devices of the kit's ``sg13g2_inv_1``, so Q drives like an x1 cell.
 
 Layout
 ~~~~~~
 
-The cell is 37 sites wide (17.76 um, 96.97 um2). From left to right it holds the two clock inverters on one
-strip, then LA, the output stage and LB. The output stage lies between LA and LB, so that A and B are as far
-apart as the row allows.
+The cell is 40 sites wide (19.20 um, 104.83 um2). From left to right it holds the two clock inverters on one
+strip, then LA, the output stage, the output inverter on a strip of its own and LB. The output stage lies
+between LA and LB, so that A and B are as far apart as the row allows.
 
 Each stage lies on one strip of Activ per half, with the gate columns in1, in2, in2, o, o, in1 and Y from left to
 right, where o is the stage output and in1 and in2 are its inputs (D and CK for LA, B and A for the output
@@ -315,32 +318,34 @@ series pairs in1 with in2, in2 with o and o with in1 share their Y and VSS diffu
 its strap can rise between their gate contacts and its underpass contact keeps Gat.b to theirs on the other
 track. Y runs on the lower underpass to the gate of the stage's inverter, and the stage output runs on the upper
 underpass from the inverter drain to the two o columns. The two in2 columns are joined in both gate-contact rows
-and cross the middle band on one strap.
+and cross the middle band on one strap. In the output stage the stage output is QF, and YQ's lower underpass
+continues to the gate of the output inverter MNQ8 and MPQ8, whose strip has Q at its left and the supplies at
+its right.
 
 CK reaches LA's in2 strap on the upper underpass, under LA's Y and D straps. A continues on LA's upper underpass
 into the output stage, to its in2 strap. D, CKB and B cross other stages in Metal2, on horizontal lines at
 y = 2.07, 2.52 and 2.93 um, which the LEF covers with OBS. The pins CLK, D and Q are vertical Metal1 straps
-centred on the routing tracks at x = 1.20, 3.12 and 12.24 um. The inner-stripe contacts are at sites 0, 8, 18,
-28 and 36 (``INNER_CONTACT_SITES``), in gaps between straps that the column positions keep free. The nets A, B,
-CK, CKB, YA, YB and YQ are labelled on Metal1 with the schematic's names.
+centred on the routing tracks at x = 1.20, 3.12 and 12.72 um. The inner-stripe contacts are at sites 0, 8, 18,
+28, 31 and 39 (``INNER_CONTACT_SITES``), in gaps between straps that the column positions keep free. The nets
+A, B, CK, CKB, YA, YB, YQ and QF are labelled on Metal1 with the schematic's names.
 
 A and B are a critical pair. Their drain diffusions are the Activ of the drains of MNA7 and MPA7, at x = 6.695
-to 7.035 um, and of MNB7 and MPB7, at x = 16.685 to 17.025 um, in the NMOS zone (y = 0.48 to 1.22 um) and the
+to 7.035 um, and of MNB7 and MPB7, at x = 18.125 to 18.465 um, in the NMOS zone (y = 0.48 to 1.22 um) and the
 PMOS zone (y = 3.86 to 4.98 um). The spacings below follow from those drawn coordinates, and
 ``esguard pairs detff_c_x1`` in ``make decks`` gave the same values (see the QA decks page).
 
 ============  ==============  =============
 A drain       B drain         spacing (um)
 ============  ==============  =============
-NMOS          NMOS            9.65
-PMOS          PMOS            9.65
-NMOS          PMOS            10.005
-PMOS          NMOS            10.005
+NMOS          NMOS            11.09
+PMOS          PMOS            11.09
+NMOS          PMOS            11.40
+PMOS          NMOS            11.40
 ============  ==============  =============
 
-The spec row ``detff_area`` (at most 110 um2) holds for the outline of 96.97 um2, which is the figure
+The spec row ``detff_area`` (at most 110 um2) holds for the outline of 104.83 um2, which is the figure
 ``detff_c_x1.area_um2`` that signoff's lvs check reports and the LEF size. Signoff's spec check reads the same
-figure as the bounding box of all drawn shapes instead, 18.56 by 6.10 um (113.216 um2), because the NWell reaches
+figure as the bounding box of all drawn shapes instead, 20.00 by 6.10 um (122.0 um2), because the NWell reaches
 0.40 um past each side of the cell and above the VDD rail so that abutted wells merge. The row is therefore on the
 pending list with a reason that starts with 'tool:', and ``tests/test_area.py`` holds the outline in
 ``lef/esguard.lef`` to the row's limit in its place. The stretch row ``detff_area_goal`` (66 um2) is not met.

@@ -199,7 +199,7 @@ cell                   tt    ss    tables
 ``inv_x1``             98    98    two arcs of 49 points, one route each
 ``cel2_x1``            252   252   four arcs of 49 points, four input-power tables of 7 points with two
                                    routes each
-``detff_c_x1``         960   1004  four arcs of 49 points, eight setup and hold tables and two pulse
+``detff_c_x1``         954   1012  four arcs of 49 points, eight setup and hold tables and two pulse
                                    widths by bisection, four input-power tables
 ``dicelat_x1``         617   640   four arcs of 49 points, four setup and hold tables and one pulse
                                    width by bisection, four input-power tables

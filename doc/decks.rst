@@ -263,9 +263,9 @@ On this release the command as ``make decks`` runs it
 =======  ========  =========  ============
 pair     LA (fF)   LB (fF)    mismatch
 =======  ========  =========  ============
-YA-YB    4.052     4.099      1.1%
-A-B      4.584     6.784      32.4%, open
-ma-mb    0.235     0.235      0.1%
+YA-YB    4.052     3.907      3.6%
+A-B      4.584     7.201      36.3%, open
+ma-mb    0.235     0.235      0.2%
 pa-pb    0.353     0.354      0.4%
 za1-zb1  0.235     0.235      0.1%
 za2-zb2  0.235     0.235      0.0%
@@ -276,17 +276,16 @@ wa2-wb2  0.353     0.352      0.2%
 ======  ======  ===================  ===================  ============  ======================================
 corner  Q edge  rising edge (ps)     falling edge (ps)    difference    ``detff_edges`` (ps), rising, falling
 ======  ======  ===================  ===================  ============  ======================================
-tt      rise    543.0                527.4                2.9%          543.4, 527.7
-tt      fall    554.9                599.4                7.7%, open    555.2, 599.9
-ss      rise    858.8                828.7                3.6%          859.3, 829.0
-ss      fall    873.3                942.9                7.7%, open    873.7, 943.6
+tt      rise    543.2                528.9                2.7%          543.6, 529.2
+tt      fall    568.7                614.2                7.7%, open    569.0, 614.6
+ss      rise    862.4                834.0                3.4%          862.9, 834.4
+ss      fall    894.2                965.1                7.6%, open    894.6, 965.7
 ======  ======  ===================  ===================  ============  ======================================
 
 The deck and the bench agree within 0.07% on every figure. Q rising at the rising edge and Q falling at the
 falling edge pass through A and both clock inverters, and the other two through B and one inverter, so the two
 edges differ by about one inverter delay. The A-B pair and the Q fall difference at both corners miss their
-limits in the DETFF as first drawn. They stand as listed rows of ``signoff/pending`` until the cell is redrawn.
-That run took 11 s on a machine with 8 cores.
+limits in the present DETFF. They stand as listed rows of ``signoff/pending`` until the cell is redrawn.
 
 Results
 -------
@@ -302,7 +301,7 @@ cell            NMOS closed   PMOS closed   NMOS to p-tap (um)  PMOS to n-tap (u
 ``tap_x1``      n/a           n/a           n/a                 n/a                 1 of 1          1 of 1
 ``fill_x1``     n/a           n/a           n/a                 n/a                 1 of 1          1 of 1
 ``cel2_x1``     7 of 7        7 of 7        1.151               1.528               1 of 1          1 of 1
-``detff_c_x1``  23 of 23      23 of 23      1.151               1.528               1 of 1          1 of 1
+``detff_c_x1``  24 of 24      24 of 24      1.151               1.528               1 of 1          1 of 1
 ``dicelat_x1``  13 of 13      13 of 13      1.151               1.528               1 of 1          1 of 1
 ``inv_x2``      2 of 2        2 of 2        1.097               1.273               1 of 1          1 of 1
 ``buf_x1``      2 of 2        2 of 2        1.151               1.386               1 of 1          1 of 1
@@ -322,7 +321,7 @@ cell            pair    NMOS with NMOS    PMOS with PMOS    NMOS with PMOS    PM
 ``dicelat_x1``  X2-X3                                       2.880             2.880
 ``dicelat_x1``  X3-X4                                       2.998             2.998
 ``dicelat_x1``  X4-X1                                       5.273             5.273
-``detff_c_x1``  A-B     9.650             9.650             10.005            10.005
+``detff_c_x1``  A-B     11.090            11.090            11.400            11.400
 ==============  ======  ================  ================  ================  ================
 
 The static deck held every candidate of every cell. A cell without candidates prints an empty table, so its
@@ -335,7 +334,7 @@ cell            candidates                           stable states
 ``tap_x1``      none                                 none printed
 ``fill_x1``     none                                 none printed
 ``cel2_x1``     Q, Y                                 6
-``detff_c_x1``  A, B, CK, CKB, Q, YA, YB, YQ         12
+``detff_c_x1``  A, B, CK, CKB, Q, QF, YA, YB, YQ     12
 ``dicelat_x1``  DI, GB, Q, X1, X2, X3, X4            6
 ``inv_x2``      Y                                    2
 ``buf_x1``      X, Y                                 2
@@ -364,7 +363,7 @@ and ``*`` may stand in CELL and ITEM. With
 ``--pending signoff/pending``, as in ``make all``, a listed miss is shown as open and does not fail, a miss that
 no row lists fails, and a row of the deck under which nothing fails also fails, because it must be removed. A
 match row of a corner that the run does not simulate is left out of that run. No row of the rings, drc, pairs
-or static deck stands now. Three match rows stand for ``detff_c_x1`` as first drawn: ``cap/a``, ``tt/q_fall``
+or static deck stands now. Three match rows stand for the present ``detff_c_x1``: ``cap/a``, ``tt/q_fall``
 and ``ss/q_fall``, each with its measured figure.
 
 Faults
@@ -386,7 +385,7 @@ fault                 change                                                    
 ``keeper_removed``    the A-gated devices of latch LA of ``detff_c_x1`` (MNA4, MNA5, MPA4 and     ``esguard static``,
                       MPA5) are held off with their gates on the rails, in schematic and layout   ``no static hold path``
 ``la_leg_long``       two Metal2 spurs of 4.44 um hang off YA of ``detff_c_x1`` along both         ``esguard match``,
-                      rails, which raises YA from 4.052 to 5.055 fF against YB's 4.099 fF         ``cap/ya: leg capacitance
+                      rails, which raises YA from 4.052 to 5.055 fF against YB's 3.907 fF         ``cap/ya: leg capacitance
                                                                                                   mismatch``
 ====================  ==========================================================================  ===============================
 
@@ -410,9 +409,8 @@ The NWell edge is moved up and not down. Drawn 0.05 um lower, it leaves a 0.16 u
 ``la_leg_long`` changes the layout of ``detff_c_x1`` alone, and its ``[[fault]]`` entry builds the copy with
 ``esguard build cells/detff_c_x1`` only, so the match deck must extract the copy itself (finding R9). The spurs
 run on Via1 from YA's drain pads of MNA1 and MPA1 along the VSS and VDD rails, 0.12 um inside the cell edge. On
-that copy the match deck fails on ``cap/ya`` alone (5.055 against 4.099 fF, 18.9%). The A-B pair and the Q fall
-rows stay open, Q rise at ss grows to 4.9%, and the deck and the bench agree within 0.08%. ``signoff``'s drc, lvs
-and abutment checks pass on the copy, ``detff_truth``, ``detff_glitch2`` and ``detff_glitch4`` meet their rows
-at tt and ss, and the arcs check passes all 149 items, with the largest delay deviation of ``detff_c_x1`` at
-1.37% (0.42% on the clean cell). The lengthened wire is YA and not A, because A is the lighter of its pair as
+that copy the match deck fails on ``cap/ya`` alone (5.055 against 3.907 fF, 22.7%). The A-B pair and the Q fall
+rows stay open, Q rise at ss grows to 4.7%, and the deck and the bench agree within 0.08%. ``signoff``'s drc, lvs
+and abutment checks pass on the copy, and ``detff_truth``, ``detff_glitch2`` and ``detff_glitch4`` meet their
+rows at tt and ss. The lengthened wire is YA and not A, because A is the lighter of its pair as
 drawn, so more wire on A would first improve the balance (finding R14).

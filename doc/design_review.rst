@@ -337,3 +337,24 @@ judged. A probe on the schematic at tt gave ``dq_ratio`` 1.65 with the pull-up o
 of DP deleted, just past the row's 1.25, and ``tcq_ratio`` 1.24 for the second, against 1. The probe is not part
 of CI. The other three leave a transmission gate with one device,
 which the node's keeper restores to a full level, and no present check is meant to catch them.
+
+Defects
+-------
+
+Defects found in released cells are listed here with the bench that now catches them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 20 15
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - D1
+     - With 108 fF or more on Q, ``detff_c_x1`` lost a D change made at its Liberty hold, because Q gated
+       the output stage's hold pairs.
+     - QF gates them, and MNQ8 and MPQ8 drive Q.
+     - the row ``detff_hold_load``
+     - exists

@@ -1,5 +1,4 @@
 import os
-import re
 import threading
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,7 @@ from esguard.characterize.datasheet import table_at
 from esguard.characterize.ngspice import measures, run_deck
 from esguard.characterize.verilog import read_liberty
 from esguard.errors import InputError
-from esguard.spec import check_value, load_cells, quantity
+from esguard.spec import check_value, load_cells, quantity, spice_number
 from esguard.yamlfile import validate
 
 
@@ -18,8 +17,6 @@ SPEC = Path("spec/hold_load.yaml")
 LIMITS = Path("signoff/esguard.limits.toml")
 PINS = ("clock", "data", "output", "power", "ground")
 SCALE = {"ps": 1e-12, "ns": 1e-9, "pF": 1e-12, "%": 1 / 100}
-SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$", re.I)
 EDGES = ("rising", "falling")
 SENSES = ("rise", "fall")
 # the Liberty's tables are in ns
@@ -125,14 +122,6 @@ def _cell(name, entry, where):
 def load_spec(path):
     """Every cell of the hold-load spec, validated as every spec is; a fault in it exits 2."""
     return load_cells(path, _cell)
-
-
-def spice_value(text, where):
-    """A SPICE number with an optional scale letter, in SI units."""
-    found = NUMBER.match(text)
-    if not found:
-        raise InputError(f"{where}: {text!r} is not a number")
-    return float(found[1]) * SUFFIX[found[2].lower()]
 
 
 # liberty
@@ -319,14 +308,14 @@ def run(args):
         raise InputError(f"{args.spec}: no cell {args.cell}")
     loads = cell.loads
     if args.loads:
-        loads = tuple(spice_value(text, "--loads") for text in args.loads)
+        loads = tuple(spice_number(text, "--loads") for text in args.loads)
         if any(load <= 0 for load in loads):
             raise InputError(f"--loads {' '.join(args.loads)}: a load must be above 0")
 
     # holds
     nominal = None
     if args.hold is not None:
-        hold = spice_value(args.hold, "--hold")
+        hold = spice_number(args.hold, "--hold")
         holds = {(edge, sense): hold for edge in EDGES for sense in SENSES}
         source = "--hold"
     else:

@@ -1,7 +1,6 @@
 import fnmatch
 import hashlib
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +14,7 @@ from esguard.characterize.corner import all_corners, kit_root, model_lines, read
 from esguard.characterize.ngspice import measures, run_deck
 from esguard.errors import InputError
 from esguard.pending import close, judge, read_rows
-from esguard.spec import Limit, check_value, load_cells, quantity
+from esguard.spec import Limit, check_value, load_cells, quantity, spice_number
 from esguard.tools import own_out, printed_figures, tool
 from esguard.yamlfile import validate
 
@@ -38,8 +37,6 @@ CELL = {
 FIGURES = ("rr", "rf", "fr", "ff")
 Q_EDGES = {"q_rise": ("rr", "fr"), "q_fall": ("rf", "ff")}
 
-SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnuma]?)$", re.I)
 
 HALF_PERIOD = 4e-9
 # clock edge and the D level that it samples; D moves half a phase before each edge
@@ -108,14 +105,6 @@ def load_spec(path):
     return load_cells(path, _spec)
 
 
-def value(text, where):
-    """A SPICE number with an optional scale letter, in SI units."""
-    found = NUMBER.match(text)
-    if not found:
-        raise InputError(f"{where}: {text!r} is not a number")
-    return float(found[1]) * SUFFIX[found[2].lower()]
-
-
 class Netlist:
     """One subcircuit of Magic's extraction: its MOS devices and its capacitors, nets in lower case."""
 
@@ -140,7 +129,7 @@ class Netlist:
             first = min((subcircuit.lines[name.lower()] for name in others), key=lambda line: line.number)
             raise InputError(f"{path}:{first.number}: cannot read {first.text!r} (only MOS devices and capacitors)")
         self.capacitors = [(capacitor.first.lower(), capacitor.second.lower(),
-                            value(capacitor.value, f"{path}:{subcircuit.lines[capacitor.name.lower()].number}"))
+                            spice_number(capacitor.value, f"{path}:{subcircuit.lines[capacitor.name.lower()].number}"))
                            for capacitor in subcircuit.capacitors]
 
     @property

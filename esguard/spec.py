@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,6 +8,8 @@ from esguard.yamlfile import read_yaml, validate
 
 
 KIT = "ihp-sg13g2"
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnuma]?)$", re.I)
 
 
 @dataclass(frozen=True)
@@ -121,3 +124,11 @@ def load_spec(path, schema):
         return validate(data, schema, "", check_value)
     except InputError as err:
         raise InputError(f"{path}: {err}") from None
+
+
+def spice_number(text, where):
+    """A SPICE number with an optional scale letter, in SI units."""
+    found = NUMBER.match(text)
+    if not found:
+        raise InputError(f"{where}: {text!r} is not a number")
+    return float(found[1]) * SUFFIX[found[2].lower()]

@@ -103,7 +103,7 @@ def test_spec_refused_by_the_command(tmp_path, header):
 def test_spec_reads_the_states():
     cells = load_spec(SPEC)
     detff, dicelat = cells["detff_c_x1"], cells["dicelat_x1"]
-    assert [target for target in detff.targets] == [(node,) for node in ("A", "B", "YA", "YB", "YQ", "Q")]
+    assert [target for target in detff.targets] == [(node,) for node in ("A", "B", "YA", "YB", "YQ", "QF", "Q")]
     assert len({state.key for state in detff.states}) == 8
     assert "clk0_q0_d1" in {state.key for state in detff.states}
     assert {state.key for state in dicelat.states} == {"g0_q0_d0", "g0_q0_d1", "g0_q1_d0", "g0_q1_d1"}
@@ -245,7 +245,7 @@ def test_pulse_moves_one_picofarad_by_its_charge(tmp_path):
 # the real bench at one point, against the node's capacitance there
 
 # where detff_qcrit finds its least figure, at its binding corner
-POINT = ("YQ", "clk0_q0_d1", "ss")
+POINT = ("YA", "clk0_q0_d1", "ss")
 
 
 @pytest.fixture(scope="module")

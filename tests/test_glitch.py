@@ -91,6 +91,6 @@ def test_clean_energy_against_liberty(clean):
               + 2 * load * tt.vdd ** 2
               + 2 * table(cell, "D", "rise_power", slew) + 2 * table(cell, "D", "fall_power", slew))
     per_period_fj = energy * 1000 / 4
-    assert per_period_fj == pytest.approx(103.6, abs=0.1)
+    assert per_period_fj == pytest.approx(108.4, abs=0.1)
     simulated = clean["e_clean_fj"]
     assert 0.75 < simulated / per_period_fj < 1.33, (simulated, per_period_fj)

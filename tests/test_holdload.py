@@ -53,9 +53,9 @@ def bilinear(low_low, low_high, high_low, high_high):
 def test_hold_is_the_table_between_its_points():
     holds, nominal = read_holds(TYPICAL, load_spec(SPEC)["detff_c_x1"])
     assert nominal == pytest.approx(1.2)
-    assert holds["rising", "rise"] == pytest.approx(bilinear(0.257203, 0.427753, 0.456178, 0.599616), rel=1e-9)
-    assert holds["falling", "fall"] == pytest.approx(bilinear(0.215719, 0.379163, 0.443119, 0.586557), rel=1e-9)
-    assert holds["rising", "rise"] == pytest.approx(314.4e-12, abs=0.1e-12)
+    assert holds["rising", "rise"] == pytest.approx(bilinear(0.290391, 0.453835, 0.453835, 0.602428), rel=1e-9)
+    assert holds["falling", "fall"] == pytest.approx(bilinear(0.224016, 0.394566, 0.451416, 0.589697), rel=1e-9)
+    assert holds["rising", "rise"] == pytest.approx(341.3e-12, abs=0.1e-12)
 
 
 # the deck

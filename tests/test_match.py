@@ -247,8 +247,8 @@ def test_legs_proved_on_the_drawn_cell(drawn, tmp_path):
     cell, _ = drawn
     assert "the same circuit" in prove_legs(cell, detff(), tmp_path)
     capacitance = {item: (one, two) for item, _, _, one, two, _ in leg_rows(cell, detff())}
-    assert capacitance["cap/ya"] == pytest.approx((4.05, 4.10), abs=0.05)
-    assert capacitance["cap/a"] == pytest.approx((4.58, 6.78), abs=0.05)
+    assert capacitance["cap/ya"] == pytest.approx((4.05, 3.91), abs=0.05)
+    assert capacitance["cap/a"] == pytest.approx((4.58, 7.20), abs=0.05)
 
 
 def test_legs_paired_wrongly_are_refused(drawn, tmp_path):

@@ -185,8 +185,8 @@ def test_dicelat_x1_by_hand(library):
 
 
 def test_detff_c_x1_by_hand(library):
-    # A's drains at x 6.695 to 7.035, B's at 16.685 to 17.025, in both zones (doc/cells.rst)
-    same = 16.685 - 7.035
+    # A's drains at x 6.695 to 7.035, B's at 18.125 to 18.465, in both zones (doc/cells.rst)
+    same = 18.125 - 7.035
     mixed_pair = math.hypot(same, 3.86 - 1.22)
     result = pairs("detff_c_x1", "--gds", library.out / "gds" / "esguard.gds")
     assert result.returncode == 0, result.stdout + result.stderr

@@ -137,19 +137,19 @@ def test_library_cell_holds(name):
     rows = table(result.stdout)
     assert all(verdict == ("held", "", STATES[name]) for verdict in rows.values())
     if name == "detff_c_x1":
-        assert [node for _, node in rows] == ["A", "B", "CK", "CKB", "Q", "YA", "YB", "YQ"]
+        assert [node for _, node in rows] == ["A", "B", "CK", "CKB", "Q", "QF", "YA", "YB", "YQ"]
     assert "note: 0 resistors read as closed switches, 0 capacitors left out" in result.stdout
 
 
 MUTANTS = {
     # YB's pull-down through CKB and B is gone: with CLK low, D low and B high, YB is low and undriven
-    "detff_mnb3_deleted": ("MNB3", "YB", "CLK=0 D=0 A=0 B=1 CK=0 CKB=1 Q=0 YA=1 YB=0 YQ=1"),
+    "detff_mnb3_deleted": ("MNB3", "YB", "CLK=0 D=0 A=0 B=1 CK=0 CKB=1 Q=0 QF=0 YA=1 YB=0 YQ=1"),
     # YA's pull-up through A and D is gone: with CLK high, D low and A low, YA is high and undriven
-    "detff_mpa6_deleted": ("MPA6", "YA", "CLK=1 D=0 A=0 B=0 CK=1 CKB=0 Q=0 YA=1 YB=1 YQ=1"),
+    "detff_mpa6_deleted": ("MPA6", "YA", "CLK=1 D=0 A=0 B=0 CK=1 CKB=0 Q=0 QF=0 YA=1 YB=1 YQ=1"),
     # YA's pull-down through CK and A is gone: with CLK high, D low and A high, YA is low and undriven
-    "detff_mna4_gate_vss": ("MNA4", "YA", "CLK=1 D=0 A=1 B=0 CK=1 CKB=0 Q=0 YA=0 YB=1 YQ=1"),
-    # YQ's pull-down through Q and B is gone: with A low and B and Q high, YQ is low and undriven
-    "detff_mnq5_gate_vss": ("MNQ5", "YQ", "CLK=0 D=0 A=0 B=1 CK=0 CKB=1 Q=1 YA=1 YB=0 YQ=0"),
+    "detff_mna4_gate_vss": ("MNA4", "YA", "CLK=1 D=0 A=1 B=0 CK=1 CKB=0 Q=0 QF=0 YA=0 YB=1 YQ=1"),
+    # YQ's pull-down through QF and B is gone: with A low and B and QF high, YQ is low and undriven
+    "detff_mnq5_gate_vss": ("MNQ5", "YQ", "CLK=0 D=0 A=0 B=1 CK=0 CKB=1 Q=1 QF=1 YA=1 YB=0 YQ=0"),
 }
 
 

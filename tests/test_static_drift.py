@@ -16,8 +16,8 @@ VDD = 1.2
 
 # The state that static names for YA of the faulted cell: CLK low (so CK low and CKB high) and D high, where
 # neither of YA's stacks (D and CK) conducts. YA starts at 0 V, the level that its leakage pulls it away
-# from; started at the supply it drifted only 0.117 V in 100 us. A, B, YB, YQ and Q start at the levels that
-# YA = 0 gives them through LA's inverter, LB and the output stage.
+# from; started at the supply it drifted only 0.117 V in 100 us. A, B, YB, YQ, QF and Q start at the levels
+# that YA = 0 gives them through LA's inverter, LB and the output stage.
 DECK = """\
 * YA of detff_c_x1 held with CLK low and D high, started at 0 V
 {models}
@@ -28,7 +28,7 @@ Vss VSS 0 0
 Vclk CLK 0 0
 Vd D 0 {vdd}
 Cq Q 0 4f
-.ic v(xdut.ya)=0 v(xdut.a)={vdd} v(xdut.b)={vdd} v(xdut.yb)=0 v(xdut.yq)=0 v(q)={vdd}
+.ic v(xdut.ya)=0 v(xdut.a)={vdd} v(xdut.b)={vdd} v(xdut.yb)=0 v(xdut.yq)=0 v(xdut.qf)={vdd} v(q)={vdd}
 .control
 tran 10n {held}n
 meas tran ya_start find v(xdut.ya) at=10n

@@ -30,10 +30,10 @@ module detff_c_x1 (input CLK, input D, output reg Q);
   always @(posedge CLK or negedge CLK)
     Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.54642, 0.556842);
-    (negedge CLK => (Q +: D)) = (0.528658, 0.602963);
-    $setuphold(posedge CLK, D, 0.113288, 0.62371);
-    $setuphold(negedge CLK, D, 0.136228, 0.649397);
+    (posedge CLK => (Q +: D)) = (0.546553, 0.570684);
+    (negedge CLK => (Q +: D)) = (0.530196, 0.617809);
+    $setuphold(posedge CLK, D, 0.108132, 0.628104);
+    $setuphold(negedge CLK, D, 0.131072, 0.65416);
   endspecify
 endmodule
 

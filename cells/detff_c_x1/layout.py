@@ -1,5 +1,5 @@
-SITES = 37
-INNER_CONTACT_SITES = [0, 8, 18, 28, 36]
+SITES = 40
+INNER_CONTACT_SITES = [0, 8, 18, 28, 31, 39]
 
 WN, WP = 0.74, 1.12
 PITCH = 0.51
@@ -15,7 +15,11 @@ ESCAPE_LEFT = 0.39
 # gate columns of INV1 and INV2 and the first column of each stage, chosen so that CLK, D and Q sit on
 # routing tracks and the inner-stripe contacts at sites 8, 18 and 28 fall in the gaps between straps
 INV = 1.20
-STAGES = {"A": 3.12, "Q": 8.25, "B": 13.11}
+STAGES = {"A": 3.12, "Q": 8.25, "B": 14.55}
+
+# the output inverter MNQ8 and MPQ8, on a strip of its own right of the output stage with Q at its left,
+# so that Q's strap lies on a routing track between QF's strap and the inverter's gate
+OUT = STAGES["Q"] + STAGE_GATES[6] + 1.35
 
 # x of the strap joining the two in2 columns, from the stage's first column, beside the gap that is
 # kept for the stage's inner-stripe contact
@@ -33,6 +37,7 @@ def devices():
     columns = [("1", INV), ("2", INV + PITCH)]
     for stage in STAGES:
         columns += [(f"{stage}{index + 1}", x) for index, x in enumerate(stage_x(stage))]
+    columns.append(("Q8", OUT))
     out = []
     for name, x in columns:
         out.append(dict(name="MN" + name, type="sg13_lv_nmos", w=WN, x=x))
@@ -121,12 +126,20 @@ def draw(c):
     c.tunnel(1, a[3], joins["Q"], [a[3], a[4], outputs["A"], joins["Q"]])
     c.node("A", outputs["A"], c.tunnel_y(1))
 
-    # Q and B: each stage's feedback columns and its drain
+    # QF and B: each stage's feedback columns and its drain
     c.tunnel(1, q[3], outputs["Q"], [q[3], q[4], outputs["Q"]])
+    c.node("QF", outputs["Q"], c.tunnel_y(1))
     c.tunnel(1, b[3], outputs["B"], [b[3], b[4], outputs["B"]])
-    n_q, p_q = pads("Q7", 1)
-    c.pin("Q", outputs["Q"] - HALF, n_q[1], outputs["Q"] + HALF, p_q[3])
     c.node("B", outputs["B"], c.tunnel_y(1))
+
+    # output inverter: gate on YQ's underpass, Q at the left drain, supplies to the rails
+    out_x = round(OUT - ESCAPE_LEFT, 3)
+    gate_strap(OUT)
+    c.tunnel(0, q[6], OUT, [OUT])
+    to_rails("Q8", 1)
+    escape(out_x, *pads("Q8", 0))
+    n_q, p_q = pads("Q8", 0)
+    c.pin("Q", out_x - HALF, n_q[1], out_x + HALF, p_q[3])
 
     # D: the pin on LA's first column, and the in1 columns of LA and LB in Metal2
     c.pin("D", a[0] - HALF, gate_low, a[0] + HALF, gate_high)

@@ -2,7 +2,9 @@
 * INV1 and INV2 make CKB and CK from CLK. Latch LA is a C-element on D and CK with output A, latch LB
 * one on D and CKB with output B, and the output stage one on A and B that drives Q. Each stage is the
 * symmetric static C-element of cel2_x1: the inner node Y is the majority complement of the two inputs
-* and the stage output, and an inverter drives the output from Y.
+* and the stage output, and an inverter drives the output from Y. In the output stage that inverter
+* drives the inner node QF, which gates the hold pairs, and a second inverter drives Q from YQ, so that
+* the stage holds its new state as soon as QF has switched, whatever load Q carries.
 .SUBCKT detff_c_x1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:P VSS:G
 * clock inverters INV1 (CLK to CKB) and INV2 (CKB to CK)
@@ -24,21 +26,23 @@ MPA3 VDD CK wa1 VDD sg13_lv_pmos W=1.12u L=0.13u
 MPA4 wa1 A YA VDD sg13_lv_pmos W=1.12u L=0.13u
 MPA5 YA A wa2 VDD sg13_lv_pmos W=1.12u L=0.13u
 MPA7 VDD YA A VDD sg13_lv_pmos W=1.12u L=0.13u
-* output C-element: Q follows A and B when they agree and holds otherwise
+* output C-element: QF and Q follow A and B when they agree and hold otherwise
 MNQ1 YQ B mq VSS sg13_lv_nmos W=0.74u L=0.13u
 MNQ2 mq A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MNQ3 VSS A zq1 VSS sg13_lv_nmos W=0.74u L=0.13u
-MNQ4 zq1 Q YQ VSS sg13_lv_nmos W=0.74u L=0.13u
-MNQ5 YQ Q zq2 VSS sg13_lv_nmos W=0.74u L=0.13u
+MNQ4 zq1 QF YQ VSS sg13_lv_nmos W=0.74u L=0.13u
+MNQ5 YQ QF zq2 VSS sg13_lv_nmos W=0.74u L=0.13u
 MNQ6 zq2 B VSS VSS sg13_lv_nmos W=0.74u L=0.13u
-MNQ7 VSS YQ Q VSS sg13_lv_nmos W=0.74u L=0.13u
+MNQ7 VSS YQ QF VSS sg13_lv_nmos W=0.74u L=0.13u
+MNQ8 VSS YQ Q VSS sg13_lv_nmos W=0.74u L=0.13u
 MPQ1 YQ B pq VDD sg13_lv_pmos W=1.12u L=0.13u
 MPQ2 pq A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 MPQ3 VDD A wq1 VDD sg13_lv_pmos W=1.12u L=0.13u
-MPQ4 wq1 Q YQ VDD sg13_lv_pmos W=1.12u L=0.13u
-MPQ5 YQ Q wq2 VDD sg13_lv_pmos W=1.12u L=0.13u
+MPQ4 wq1 QF YQ VDD sg13_lv_pmos W=1.12u L=0.13u
+MPQ5 YQ QF wq2 VDD sg13_lv_pmos W=1.12u L=0.13u
 MPQ6 wq2 B VDD VDD sg13_lv_pmos W=1.12u L=0.13u
-MPQ7 VDD YQ Q VDD sg13_lv_pmos W=1.12u L=0.13u
+MPQ7 VDD YQ QF VDD sg13_lv_pmos W=1.12u L=0.13u
+MPQ8 VDD YQ Q VDD sg13_lv_pmos W=1.12u L=0.13u
 * latch LB: B follows D when D equals CKB and holds otherwise
 MNB1 YB D mb VSS sg13_lv_nmos W=0.74u L=0.13u
 MNB2 mb CKB VSS VSS sg13_lv_nmos W=0.74u L=0.13u

@@ -82,7 +82,7 @@ decks page of the reference manual.
 | `tap_x1` | 2 | 0.96 x 5.46 | 5.24 | well and substrate tie |
 | `fill_x1` | 1 | 0.48 x 5.46 | 2.62 | fill that carries the wells, implants and ring stripes across placement gaps |
 | `cel2_x1` | 15 | 7.20 x 5.46 | 39.31 | improved static C-element of Anti-Interference Low-Power Double-Edge Triggered Flip-Flop Based on C-Elements, Section 3.1 |
-| `detff_c_x1` | 37 | 17.76 x 5.46 | 96.97 | double-edge flip-flop of the same paper, Sections 3.1 to 3.3, with C-element latches LA and LB and a C-element output stage |
+| `detff_c_x1` | 40 | 19.20 x 5.46 | 104.83 | double-edge flip-flop of the same paper, Sections 3.1 to 3.3, with C-element latches LA and LB and a C-element output stage |
 | `dicelat_x1` | 25 | 12.00 x 5.46 | 65.52 | DICE latch, transparent while G is high, with its four storage nodes X1 to X4 written in pairs through transmission gates |
 | `inv_x2` | 5 | 2.40 x 5.46 | 13.10 | inverter at twice the drive of `inv_x1` |
 | `buf_x1` | 6 | 2.88 x 5.46 | 15.72 | buffer, stage ratio 2 |
