@@ -194,7 +194,7 @@ energy with pulses, DETFF and kit  95.35, 82.17                77.38, 66.46
 =================================  ==========================  ============================
 
 The figures of ``dicelat_kit`` below were printed by ``signoff sim signoff/esguard.toml detff_kit dicelat_kit
-detff_chain --corner tt,ss`` at the revision that the Comparison page names, in the same units.
+--corner tt,ss`` in ``make study`` at the revision that the Comparison page names, in the same units.
 
 =================================  ==========================  ============================
 figure                             tt                          ss
