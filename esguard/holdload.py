@@ -244,6 +244,11 @@ def deck_text(cell, case, netlist, header, vdd):
 
 # runs
 
+def at_level(volts, level, vdd, rail):
+    """Whether a node is at the logic level, within the share rail of the supply of its rail."""
+    return abs(volts - level * vdd) <= rail * vdd
+
+
 class Bench:
     def __init__(self, cell, netlist, header, out):
         self.cell = cell
@@ -259,13 +264,12 @@ class Bench:
         folder = self.out / case.key
         text = run_deck(folder, deck_text(self.cell, case, self.netlist, self.header, self.vdd))
         found = measures(text, ["q_before", "q_peak", "q_end"], folder / "deck.log")
-        margin = self.cell.rail * self.vdd
         complement = 1 - case.captured
-        if abs(found["q_before"] - complement * self.vdd) > margin:
+        if not at_level(found["q_before"], complement, self.vdd, self.cell.rail):
             raise InputError(f"{self.cell.name}: Q is at {found['q_before']:.3f} V before the measured edge of "
                              f"{case.name(self.cell.pins)}, not at {complement}, so the case tests no capture "
                              f"(see {folder / 'deck.sp'})")
-        kept = abs(found["q_end"] - case.captured * self.vdd) <= margin
+        kept = at_level(found["q_end"], case.captured, self.vdd, self.cell.rail)
         return Result(case, found["q_before"], found["q_peak"], found["q_end"], kept)
 
 

@@ -7,7 +7,7 @@ from conftest import ROOT, esguard, failure
 from esguard.charge import Netlist
 from esguard.characterize.corner import model_lines, read_corners
 from esguard.errors import InputError
-from esguard.holdload import Case, deck_text, load_spec, read_holds
+from esguard.holdload import Case, at_level, deck_text, load_spec, read_holds
 
 
 SPEC = ROOT / "spec" / "hold_load.yaml"
@@ -97,6 +97,12 @@ def test_deck_moves_d_the_hold_after_the_clock(tmp_path, edge, sense):
 
 
 # the count
+
+@pytest.mark.parametrize("level, near, past", [(0, 0.119, 0.121), (1, 1.081, 1.079)])
+def test_q_at_its_level_within_a_tenth_of_the_supply(level, near, past):
+    assert at_level(near, level, 1.2, 0.1)
+    assert not at_level(past, level, 1.2, 0.1)
+
 
 def test_captures_kept_at_a_long_hold_and_lost_at_none(tmp_path, header, schematic):
     for hold, lost in (("2n", 0), ("0", 4)):
