@@ -13,7 +13,7 @@ ESCAPE = 0.48
 ESCAPE_LEFT = 0.39
 
 # gate columns of INV1 and INV2 and the first column of each stage, chosen so that CLK, D and Q sit on
-# routing tracks and the inner-stripe contacts at sites 8, 18 and 28 fall in the gaps between straps
+# routing tracks and the inner-stripe contacts at sites 8, 18, 28 and 31 fall in the gaps between straps
 INV = 1.20
 STAGES = {"A": 3.12, "Q": 8.25, "B": 14.55}
 
