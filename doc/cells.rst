@@ -44,7 +44,7 @@ second adds five: a second inverter drive, two buffers and the tie cells.
      - 19.20 x 5.46
      - 104.83
      - C-element double-edge flip-flop, Q takes D at both edges of CLK
-     - 48, MN1, MN2, MP1, MP2 and MNA1 to MPB7
+     - 48, MN1, MN2, MP1, MP2, MNA1 to MPB7, MNQ8 and MPQ8
    * - ``dicelat_x1``
      - 25
      - 12.00 x 5.46
