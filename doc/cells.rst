@@ -277,16 +277,15 @@ agree, and Q takes D. Between edges A and B differ whenever D has changed, so th
 is the behaviour of the glitch waveform of Section 3.3.
 
 Each of the three stages is the static C-element of ``cel2_x1``: the inner node (YA, YB, YQ) is the majority
-complement of the two inputs and the stage output, in three series pairs per half, and an inverter drives the
-stage output from it. In the output stage that inverter (MNQ7, MPQ7) drives the inner node QF, which gates the
-series pairs, and a second inverter (MNQ8, MPQ8) drives Q from YQ. The stage therefore holds its new state as
-soon as QF has switched, so its hold time does not depend on the load on Q. The flip-flop has 48 transistors,
-against the 32 of the paper's Table 2. The text copy of
-the paper lacks the transistor diagram of Figure 10, so the split of the paper's 32 among its stages is not
-known. The three stages keep the 14-transistor form of ``cel2_x1`` so that one derivation and one layout
-pattern serve every C-element of the library. A merged form with a parallel pair per half (12 transistors a
-stage) would save six transistors but was not drawn, and the area row ``detff_area`` (110 um2) is met without
-it.
+complement of the two inputs and the stage output, in three series pairs per half, and an inverter drives the stage
+output from it. In the output stage that inverter (MNQ7, MPQ7) drives the inner node QF, which gates the series
+pairs, and a second inverter (MNQ8, MPQ8) drives Q from YQ. The stage therefore holds its new state as soon as QF
+has switched, so its hold time does not depend on the load on Q. The flip-flop has 48 transistors, against the 32 of
+the paper's Table 2. The text copy of the paper lacks the transistor diagram of Figure 10, so the split of the
+paper's 32 among its stages is not known. The three stages keep the 14-transistor form of ``cel2_x1``, with the
+second inverter beside the output stage, so that one derivation and one layout pattern serve every C-element of the
+library. A merged form with a parallel pair per half (12 transistors a stage) would save six transistors but was not
+drawn, and the area row ``detff_area`` (110 um2) is met without it.
 
 =====================  =========================  ==================  ==============  =================
 stage                  function                   devices             inner node      series middles
