@@ -5,9 +5,7 @@ from pathlib import Path
 
 from esguard.charge import Netlist, Unit, environment, parallel, pwl, supply
 from esguard.characterize.corner import read_corners
-from esguard.characterize.datasheet import table_at
 from esguard.characterize.ngspice import measures, run_deck
-from esguard.characterize.verilog import read_liberty
 from esguard.errors import InputError
 from esguard.spec import check_value, load_cells, quantity, spice_number
 from esguard.yamlfile import validate
@@ -157,6 +155,8 @@ def _check_library(library, cell, path):
 def hold_at(library, cell, edge, sense, path):
     """The hold (s) of the cell's data pin after the clock edge for D moving in sense, from the Liberty's table
     at the spec's slew on both axes, linear between its points."""
+    from esguard.characterize.datasheet import table_at
+
     clock, data = cell.pins["clock"], cell.pins["data"]
     cells = [group for group in library.get_groups("cell") if group.args == [cell.name]]
     if len(cells) != 1:
@@ -180,6 +180,8 @@ def hold_at(library, cell, edge, sense, path):
 
 def read_holds(path, cell):
     """({(edge, sense): hold in s}, the Liberty's nominal supply)."""
+    # the Liberty parser imports sympy, which would add half a second to the start of every esguard command
+    from esguard.characterize.verilog import read_liberty
     library = read_liberty(path)
     _check_library(library, cell, path)
     holds = {(edge, sense): hold_at(library, cell, edge, sense, path) for edge in EDGES for sense in SENSES}

@@ -1,4 +1,6 @@
 import ast
+import subprocess
+import sys
 
 import pytest
 
@@ -28,3 +30,13 @@ def test_no_deck_imports_another(deck):
 
 def test_static_and_match_share_one_reader():
     assert static.read_cdl is cdl.read_cdl and match.read_cdl is cdl.read_cdl
+
+
+def test_command_line_starts_without_the_liberty_parser():
+    # the Liberty parser imports sympy, about half a second at every start of the command line
+    probe = ("import sys\nfrom esguard import cli\n"
+             "try:\n    cli.main(['static', '--help'])\nexcept SystemExit:\n    pass\n"
+             "print(sorted(name for name in sys.modules if name.split('.')[0] in ('liberty', 'sympy')))\n")
+    done = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip().splitlines()[-1] == "[]", done.stdout
