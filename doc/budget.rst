@@ -49,36 +49,40 @@ Figures
 -------
 
 The figures below were measured by ``make budget`` on a machine with 8 cores (``nproc`` of 8), with the stages
-pinned to 2 of them (``nproc`` of 2 within the run), on the tree that added the charge-injection bench
-``detff_charge`` (commit 9796cb2). A CI run of a clean clone used the other six cores at the same time. The
-library held eleven cells, all characterised at tt and ss. The five QA decks ran on the library, and the benches
+pinned to 2 of them (``nproc`` of 2 within the run), on the tree whose output stage of ``detff_c_x1`` has the inner
+node QF and whose bench ``detff_hold_load`` loads Q (commit 8925c32). No other job ran on the machine. The library
+held eleven cells, all characterised at tt and ss. The five QA decks ran on the library, and the benches
 ``cel2_truth``, ``detff_truth``, ``dicelat_truth``, ``detff_glitch2``, ``detff_glitch4``, ``detff_kit``,
-``dicelat_kit``, ``detff_chain`` and ``detff_charge`` ran at tt and ss. The ten faults were planted, and the
-block ``rowtest`` was placed, routed, streamed and judged by ``routed``. The stages took 1291 s together.
+``dicelat_kit``, ``detff_chain``, ``detff_charge`` and ``detff_hold_load`` ran at tt and ss. The ten faults were
+planted, and the block ``rowtest`` was placed, routed, streamed and judged by ``routed``. The stages took 1527 s
+together.
 
 ==========================================  =========  ==========
 stage                                       time (s)   limit (s)
 ==========================================  =========  ==========
-set-up                                      32         120
-build all cells                             5          60
-QA decks                                    45         180
-extract and characterise                    444        1200
-route and stream                            9          120
-``signoff run``, with faults                420        600
-pytest                                      336        720
+set-up                                      24         120
+build all cells                             3          60
+QA decks                                    43         180
+extract and characterise                    484        1200
+route and stream                            12         120
+``signoff run``, with faults                514        600
+pytest                                      447        720
 ==========================================  =========  ==========
 
 All stages were within their limits, and ``make budget`` exited with 0. The sign-off ended in ``SIGNOFF OPEN``,
-with spec open for the pending rows only. Its spec check took 289 s and its faults check 128 s, and the 609 pytest
-cases passed. The sign-off stage is the closest to its limit, at 70% of it. The previous ``make budget`` run, on
-the tree that added the study's benches (commit 0af9f32), took 319 s for the sign-off with 196 s for its spec
-check, so ``detff_charge`` added about 100 s to the stage on two cores. Pinned to two cores (4 and 5, while
-another job ran on cores 0 and 1), ``signoff sim signoff/esguard.toml detff_charge --corner tt,ss`` took 2 min
-14 s with its extraction, 200 transients a corner. The three study benches took 71 s of wall time at both corners on two cores
-(``taskset -c 0,1 signoff sim signoff/esguard.toml detff_kit dicelat_kit detff_chain --corner tt,ss -j 2``), of
-which ``detff_kit`` alone took 38 s, ``dicelat_kit`` 21 s and ``detff_chain`` 9 s. pytest runs ``detff_kit`` at
-tt once more in ``tests/test_study_figures.py`` and ``esguard charge`` on one node and state at ss in
-``tests/test_charge.py``.
+with spec open for the pending rows only. Its spec check took 371 s and its faults check 141 s, and the 631 pytest
+cases passed. The sign-off stage is the closest to its limit, at 86% of it. In that run ``detff_charge`` took
+about 160 s at each corner and ``detff_hold_load`` about 10 s, the two corners running side by side.
+
+Two earlier runs of the same stages on this machine, on the trees that added the bench and the inner node QF
+(commits 7889cb9 and f9bfc32), gave 650 s and 582 s for the sign-off and 638 s and 661 s for pytest. The first run
+failed ``make budget``, with the sign-off stage over its limit, while its characterisation took 655 s, 33% more
+than the run on commit 397aca1 below in the tables of the cells that had not changed. The pytest time of both runs
+came from ``holdload.py``, which then imported the Liberty parser, and with it sympy, at every start of the
+command line. That import now waits until a Liberty
+file is read, and ``tests/test_modules.py`` checks that the command line starts without it. The tree before
+either change (commit 397aca1), run with ``bash .ci/stages budget`` on cores 2 and 3 while the run on f9bfc32 used
+cores 0 and 1, gave 477 s for the characterisation, 588 s for the sign-off and 426 s for pytest.
 
 The same stages do not always take the same time here. The run before the study's benches, on the tree that added
 the five cells of the second release, took 2059 s, with 953 s for the characterisation, 497 s for the sign-off and
