@@ -1,12 +1,10 @@
 import math
 import os
-import re
 import threading
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from esguard.cdl import read_cdl
+from esguard.bench import Netlist, Unit, environment, parallel, pwl, spec_cell, supply
 from esguard.characterize.ngspice import measures, run_deck
 from esguard.errors import InputError
 from esguard.spec import check_value, load_cells, quantity
@@ -19,12 +17,6 @@ LEVELS = ("low", "high")
 SCALE = {"ps": 1e-12, "ns": 1e-9, "fC": 1.0, "%": 1 / 100}
 # the pulse ends where its decay has fallen to this share of its peak
 TAIL = 1e-6
-PARAMETER = re.compile(r"^\.param\s+vdd\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", re.I | re.M)
-
-
-@dataclass(frozen=True)
-class Unit:
-    name: str
 
 
 CELL = {
@@ -198,46 +190,6 @@ def load_spec(path):
     return load_cells(path, _cell)
 
 
-# netlist
-
-class Netlist:
-    """The cell's subcircuit: its ports, and its nets in lower case."""
-
-    def __init__(self, path, name):
-        self.path = Path(path)
-        subcircuit = read_cdl(self.path).get(name.lower())
-        if subcircuit is None:
-            raise InputError(f"{self.path}: no subcircuit {name}")
-        self.ports = list(subcircuit.ports)
-        self.nets = {port.lower() for port in self.ports}
-        self.diffusion = set()
-        for device in subcircuit.transistors:
-            self.nets.update(net.lower() for net in (device.drain, device.gate, device.source, device.bulk))
-            self.diffusion.update(net.lower() for net in (device.drain, device.source))
-        for element in subcircuit.resistors + subcircuit.capacitors + subcircuit.diodes:
-            self.nets.update((element.first.lower(), element.second.lower()))
-        for _, nets, _, _ in subcircuit.instances:
-            self.nets.update(net.lower() for net in nets)
-
-    def reference(self, node):
-        """The node's name in a deck that instantiates the cell as Xdut with its ports on nets of their names."""
-        if node.lower() not in self.nets:
-            raise InputError(f"{self.path}: no net {node}")
-        if node.lower() in {port.lower() for port in self.ports}:
-            return node.lower()
-        return f"xdut.{node.lower()}"
-
-
-def supply(header):
-    header = Path(header)
-    if not header.is_file():
-        raise InputError(f"{header}: header not found")
-    found = PARAMETER.findall(header.read_text(errors="replace"))
-    if len(found) != 1:
-        raise InputError(f"{header}: expected one '.param vdd=' line, found {len(found)}")
-    return float(found[0])
-
-
 def check_ports(cell, netlist, states):
     pins = {cell.pins[pin].lower() for pin in PINS}
     ports = {port.lower() for port in netlist.ports}
@@ -269,10 +221,6 @@ def pulse_points(charge, start, rise, fall):
     area = sum(0.5 * (first + second) * (later - earlier)
                for first, second, earlier, later in zip(shape, shape[1:], times, times[1:]))
     return [(start + t, charge * value / area) for t, value in zip(times, shape)]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.9e} {value:.9e}" for time, value in points) + ")"
 
 
 def walk_times(cell, state):
@@ -443,21 +391,6 @@ def least(outcomes):
     return best
 
 
-def parallel(jobs, calls, stopped):
-    """The results of the calls in their order, at most jobs at a time. The first error sets stopped, which
-    the calls still running read, and is raised."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(call) for call in calls]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [future for future in futures if future in done and future.exception() is not None]
-        if failed:
-            stopped.set()
-            for future in futures:
-                future.cancel()
-            raise failed[0].exception()
-        return [future.result() for future in futures]
-
-
 # command
 
 def sweep_targets(cell, netlist):
@@ -481,15 +414,6 @@ def chosen(cell, names, keys):
             raise InputError(f"{cell.name} has no state {unknown[0]} (it has {', '.join(known)})")
         states = tuple(known[key] for key in keys)
     return targets, states
-
-
-def environment(value, variable, option):
-    if value:
-        return value
-    found = os.environ.get(variable)
-    if not found:
-        raise InputError(f"no {option} given and ${variable} is not set")
-    return found
 
 
 def report(cell, outcomes, runs, out, say=print):
@@ -530,10 +454,7 @@ def report(cell, outcomes, runs, out, say=print):
 
 
 def run(args):
-    specs = load_spec(args.spec)
-    cell = specs.get(args.cell)
-    if cell is None:
-        raise InputError(f"{args.spec}: no cell {args.cell}")
+    cell = spec_cell(load_spec, args.spec, args.cell)
     netlist = Netlist(environment(args.netlist, "SIGNOFF_NETLIST", "--netlist"), cell.name)
     header = environment(args.header, "SIGNOFF_HEADER", "--header")
     out = Path(environment(args.out, "SIGNOFF_DIR", "--out"))

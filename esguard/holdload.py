@@ -3,7 +3,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from esguard.charge import Netlist, Unit, environment, parallel, pwl, supply
+from esguard.bench import Netlist, Unit, environment, parallel, pwl, spec_cell, supply
 from esguard.characterize.corner import read_corners
 from esguard.characterize.ngspice import measures, run_deck
 from esguard.errors import InputError
@@ -308,10 +308,7 @@ def report(cell, results, source, out, say=print):
 # command
 
 def run(args):
-    specs = load_spec(args.spec)
-    cell = specs.get(args.cell)
-    if cell is None:
-        raise InputError(f"{args.spec}: no cell {args.cell}")
+    cell = spec_cell(load_spec, args.spec, args.cell)
     loads = cell.loads
     if args.loads:
         loads = tuple(spice_number(text, "--loads") for text in args.loads)

@@ -5,8 +5,8 @@ import pytest
 import yaml
 
 from conftest import ROOT, esguard, extract, failure
-from esguard.charge import (Bench, Netlist, Outcome, State, least, load_spec, pulse_points, pwl, report,
-                            search)
+from esguard.bench import Netlist, pwl
+from esguard.charge import Bench, Outcome, State, least, load_spec, pulse_points, report, search
 from esguard.characterize.corner import model_lines, read_corners
 from esguard.characterize.ngspice import measures, run_deck
 from esguard.errors import InputError

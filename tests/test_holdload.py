@@ -4,7 +4,7 @@ import pytest
 import yaml
 
 from conftest import ROOT, esguard, failure
-from esguard.charge import Netlist
+from esguard.bench import Netlist
 from esguard.characterize.corner import model_lines, read_corners
 from esguard.errors import InputError
 from esguard.holdload import Case, at_level, deck_text, load_spec, read_holds

@@ -60,7 +60,7 @@ decks page of the reference manual.
 
 | folder | holds |
 |---|---|
-| `esguard/` | the Python package: the command line, the template, `layout/` (Magic and klayout.db), `characterize/` (ngspice, Liberty and Verilog views), the decks `rings.py`, `drc.py`, `pairs.py`, `static.py` and `match.py`, the CDL and netlist reader `cdl.py` that `static` and `match` share, `tools.py`, which finds the tools that the decks run, `charge.py`, the charge-injection bench `esguard charge` that `signoff` runs as `detff_charge`, and `holdload.py`, the bench `esguard holdload` that `signoff` runs as `detff_hold_load`, which counts the captures lost when D moves at the Liberty's hold with Q loaded |
+| `esguard/` | the Python package: the command line, the template, `layout/` (Magic and klayout.db), `characterize/` (ngspice, Liberty and Verilog views), the decks `rings.py`, `drc.py`, `pairs.py`, `static.py` and `match.py`, the CDL and netlist reader `cdl.py` that `static` and `match` share, `tools.py`, which finds the tools that the decks run, `charge.py`, the charge-injection bench `esguard charge` that `signoff` runs as `detff_charge`, `holdload.py`, the bench `esguard holdload` that `signoff` runs as `detff_hold_load`, which counts the captures lost when D moves at the Liberty's hold with Q loaded, and `bench.py`, the netlist, supply, source and parallel-run parts that these two command benches share |
 | `cells/` | each cell's sources in `cells/NAME/` (`NAME.cdl`, `NAME.v`, `layout.py`, and `char.yaml` for its characterisation), and the row template `cells/template.yaml` |
 | `spec/` | the limits of the QA decks (`rings.yaml`, `pairs.yaml`, `match.yaml`), the storage nodes, held states and strike of the charge-injection bench (`charge.yaml`), and the loads, slews and timing of the hold-load bench (`hold_load.yaml`) |
 | `decks/` | the project's KLayout rule deck `hardened.drc` |
